@@ -1,0 +1,26 @@
+* Average analog power converting at 1 MS/s
+
+.include common/converter.inc
+
+* a different level in each conversion
+.param lsb = {1.8/1024}
+Vinp vinp_src 0 pwl(0 {0.45-0.3} {18*tclk} {0.45-0.3} {18*tclk+1n} {0.45+0.1}
++ {32*tclk} {0.45+0.1} {32*tclk+1n} {0.45+0.35} {46*tclk} {0.45+0.35} {46*tclk+1n} {0.45-0.05})
+Rinp vinp_src vinp 500
+Vinn vinn_src 0 pwl(0 {0.45+0.3} {18*tclk} {0.45+0.3} {18*tclk+1n} {0.45-0.1}
++ {32*tclk} {0.45-0.1} {32*tclk+1n} {0.45-0.35} {46*tclk} {0.45-0.35} {46*tclk+1n} {0.45+0.05})
+Rinn vinn_src vinn 500
+
+* release 2.5 clocks in; conversions run from clock 4 + 14 n
+.param trel = {2.5*tclk}
+Vpd pd_src 0 pwl(0 {dvdd} {trel} {dvdd} {trel+1n} 0)
+Rpd pd_src pd 50
+
+.tran 0.5n {60*tclk} 0 2n
+
+* average over conversions 1 to 3, from both analog sources
+.meas tran supply_current avg i(Vavdd) from={18*tclk} to={60*tclk}
+.meas tran reference_current avg i(Vvref) from={18*tclk} to={60*tclk}
+.meas tran avg_uw param='-(supply_current*vdd + reference_current*vref)*1e6'
+
+.end

@@ -1,0 +1,30 @@
+* Wake-up from power-down at two release phases
+
+.include common/converter.inc
+
+* level at a code centre, 170.5 LSB above zero
+.param lsb = {1.8/1024}
+.param level = {170.5*lsb}
+Vinp vinp_src 0 {0.45+level/2}
+Rinp vinp_src vinp 500
+Vinn vinn_src 0 {0.45-level/2}
+Rinn vinn_src vinn 500
+
+* release 5 ns after a rising edge, sleep again after three codes, then release 5 ns before one
+.param trel1 = {3*tclk+5n}
+.param tsleep = {47.5*tclk}
+.param trel2 = {62*tclk-5n}
+Vpd pd_src 0 pwl(0 {dvdd} {trel1} {dvdd} {trel1+1n} 0 {tsleep} 0 {tsleep+1n} {dvdd} {trel2} {dvdd} {trel2+1n} 0)
+Rpd pd_src pd 50
+
+.tran 0.5n {105.5*tclk} 0 2n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+linearize v(pd) v(sample) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata codes.txt v(pd) v(sample) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.endc
+
+.end

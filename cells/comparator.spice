@@ -1,0 +1,13 @@
+* Comparator core
+
+.subckt comparator avdd avss vbp inp inn clk cmp_en en ln rst dec
+
+xpre avdd avss vbp inp inn outp outn en ln rst preamp
+xlat avdd avss clk cmp_en outp outn dec latch
+
+* estimated wire loads
+XCwp outp avss cparasitic c=2f
+XCwn outn avss cparasitic c=2f
+XCwb vbp avss cparasitic c=5f
+
+.ends comparator

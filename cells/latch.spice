@@ -1,0 +1,58 @@
+* StrongARM latch with SR output
+
+.subckt latch avdd avss clk cmp_en inp inn dec
+
+* strobe gate, clock first so nothing toggles while cmp_en is low
+XMcep cmp_en_b cmp_en avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMcen cmp_en_b cmp_en avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMgp1 gate_mid cmp_en_b avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMgp2 strobe clk gate_mid avdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMgn1 strobe clk avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMgn2 strobe cmp_en_b avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMsbp strobe_b strobe avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMsbn strobe_b strobe avss avss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* weak tail and loaded integration nodes, slow on purpose to cut the latch noise
+XMt tail strobe_b avdd avdd sg13_lv_pmos w=0.5u l=1u ng=1
+XCia mida avss cap_cmim w=8u l=8u
+XCib midb avss cap_cmim w=8u l=8u
+
+* input pair
+XM1 mida inp tail avdd sg13_lv_pmos w=2u l=0.25u ng=2
+XM2 midb inn tail avdd sg13_lv_pmos w=2u l=0.25u ng=2
+
+* cross-coupled pair
+XM3 outa outb mida avdd sg13_lv_pmos w=1u l=0.13u ng=1
+XM4 outb outa midb avdd sg13_lv_pmos w=1u l=0.13u ng=1
+XM5 outa outb avss avss sg13_lv_nmos w=1u l=0.13u ng=1
+XM6 outb outa avss avss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* reset to avss while the strobe is low
+XMr1 outa strobe_b avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMr2 outb strobe_b avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMr3 mida strobe_b avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMr4 midb strobe_b avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* output buffers
+* Equal inverters isolate the latch outputs from the SR latch, whose input capacitance
+* depends on the held decision and would otherwise bias the next one.
+XMbap outa_b outa avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMban outa_b outa avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMbbp outb_b outb avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMbbn outb_b outb avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* SR latch, set by outb and reset by outa, both active low after the buffers
+XMs1pa q outb_b avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMs1pb q qb avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMs1na q outb_b q_mid avss sg13_lv_nmos w=1u l=0.13u ng=1
+XMs1nb q_mid qb avss avss sg13_lv_nmos w=1u l=0.13u ng=1
+XMs2pa qb outa_b avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMs2pb qb q avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMs2na qb outa_b qb_mid avss sg13_lv_nmos w=1u l=0.13u ng=1
+XMs2nb qb_mid q avss avss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* output inverter
+XMop dec qb avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMon dec qb avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+.ends latch

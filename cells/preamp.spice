@@ -1,0 +1,67 @@
+* Two-mode preamplifier
+
+.subckt preamp avdd avss vbp inp inn outp outn en ln rst
+
+* buffer the control inputs
+XMenp en_b en avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMenn en_b en avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMlnp ln_b ln avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMlnn ln_b ln avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMln2p ln_on ln_b avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMln2n ln_on ln_b avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMrsp rst_b rst avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMrsn rst_b rst avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMrs2p rst_on rst_b avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMrs2n rst_on rst_b avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* low-power tail, two bias units
+XMt1 tail_lp vbp avdd avdd sg13_lv_pmos w=2u l=1u ng=1
+XMt2 tail_lp vbp avdd avdd sg13_lv_pmos w=2u l=1u ng=1
+
+* low-noise tail, three more units
+XMt3 tail_ln vbp avdd avdd sg13_lv_pmos w=2u l=1u ng=1
+XMt4 tail_ln vbp avdd avdd sg13_lv_pmos w=2u l=1u ng=1
+XMt5 tail_ln vbp avdd avdd sg13_lv_pmos w=2u l=1u ng=1
+XMsln tail_lp ln_b tail_ln avdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* enable switch
+XMsen common en_b tail_lp avdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* input pair, wide so that it stays in weak inversion at 2.5 times the current
+XM1 drn inp common common sg13_lv_pmos w=32u l=0.3u ng=4
+XM2 drp inn common common sg13_lv_pmos w=32u l=0.3u ng=4
+
+* cascodes with grounded gates hide the pair's drain capacitance from the outputs
+XMc1 outn avss drn common sg13_lv_pmos w=1u l=0.3u ng=1
+XMc2 outp avss drp common sg13_lv_pmos w=1u l=0.3u ng=1
+
+* keep-alive
+* A trickle into each pair drain keeps the idle cascode's source from collapsing after
+* a large decision, which otherwise leaves D2 with memory of D1 at ss_cold.
+XMks keep en_b avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMka drn vbp keep avdd sg13_lv_pmos w=1u l=8u ng=1
+XMkb drp vbp keep avdd sg13_lv_pmos w=1u l=8u ng=1
+
+* low-power loads
+XRp outp avss avss rhigh w=0.85u l=116u
+XRn outn avss avss rhigh w=0.85u l=116u
+
+* low-noise load sections
+* The switches sit at the output end so that the idle section leaves no RC stub on the
+* outputs in low-power mode. The section is about 5% high, which trades the gain lost
+* to the pair's moderate inversion against the output common-mode shift.
+XMlrp outp ln_on lnrp avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMlrn outn ln_on lnrn avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XRlp lnrp avss avss rhigh w=2u l=210u
+XRln lnrn avss avss rhigh w=2u l=210u
+
+* low-noise load capacitors
+XClp outp lncp cap_cmim w=5.5u l=5.5u
+XCln outn lncn cap_cmim w=5.5u l=5.5u
+XMlcp lncp ln_on avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMlcn lncn ln_on avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* reset short
+XMrst outp rst_on outn avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+.ends preamp

@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Each finding below was shown on a concrete case. The table gives the case, its severity, the fix taken into the plan and the bench or row that now covers it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - One set of preamplifier loads for a 10x current step. At 2 uA a side, a gain of 5 needs about 85 kohm, and 20 uA through it needs 1.7 V, above avdd. With transistor loads the gain moves by 2 to 3 times, so the latch offset referred to the input moves with the mode.
+     - serious
+     - LN current at most 3 times LP, with a load section that is switched in with it. Gain within 5% and output common mode within 20 mV of LP. LN noise is lowered by added load capacitance.
+     - cmp_noise prints gain_lp, gain_ln, gain_match_pct and cm_shift_mv at every corner, held by the project rows preamp_gain, gain_match and cm_match. Row mode_shift.
+   * - R2
+     - The start-up injector of the bias conducts in power-down, because the clamp holds the bias in its zero-current state. An injector strong enough for 120 ns at ss_cold draws 3 to 4 uA at ff_hot.
+     - serious
+     - The start-up branch is switched off by bias_en, and its sense node is held in the running state in power-down.
+     - sleep bench at ff_hot (row powerdown_current). bias bench from the clamped state (row bias_startup). The planted fault that removes the switch is not built yet and is listed in signoff/pending.
+   * - R3
+     - A model that takes the top-plate parasitic from the array alone misses the sampler's junctions and the input pair's gate (20 to 40 fF), so model and transistors differ by 2 to 6 LSB.
+     - serious
+     - The model takes bit steps and the sampled value against input from a transient of the assembled front end at its corner and sample.
+     - Rows model_agreement_mean and model_agreement_max. The model is not built yet, so both stand in signoff/pending.
+   * - R4
+     - The LN noise formula leaves out the load noise and the hot corner. 180 uV at tt becomes 205 to 270 uV at ff_hot.
+     - serious
+     - C_L is sized at ff_hot from 2kT(1+gamma A)/(A^2 C_L).
+     - Row noise_low_noise_mode at every corner.
+   * - R5
+     - A 1 um2 pair at L = 0.13 um going from 2 to 20 uA a side shifts the offset by 0.41 mV sigma through its inversion level, and the latch common mode moves by about 80 mV.
+     - serious
+     - Current ratio at most 3, pair L at least 0.3 um, latch common mode in the budget, shift measured through the real sequence.
+     - Row mode_shift. cmp_offset bisects through the c1 to c9 sequence.
+   * - R6
+     - Single conversions against an end-point line show up to 0.96 LSB of error on a perfect converter, so the 1 LSB row passes or fails by where the levels fall.
+     - serious
+     - Each level is converted a quarter LSB either side of a code centre, and the mean code is compared with a least-squares line.
+     - Rows conversion_typical and conversion (adc_dc). tests/test_dc_levels.py.
+   * - R7
+     - Ceilings of 10 minutes a whole-circuit run and 2 minutes a model sample, with the model fault's 30 samples, give 250 to 300 CPU-minutes.
+     - minor
+     - Ceilings of 5, 10 and 1 minutes, both bisections in one run, the model fault counted.
+     - .ci/run prints its duration. Each bench was timed once (doc/failures.rst).
+   * - R8
+     - The tail switch kicks vbp on every en and ln edge, which a bench with idle tails never sees.
+     - minor
+     - The bias bench toggles en and ln as in a conversion and prints the tail current error at the D1 and D7 strobes.
+     - bias bench, project rows tail_settling_d1 and tail_settling_d7.
+   * - R9
+     - Comparator and model benches without the bias would take vbp from an ideal source.
+     - minor
+     - Every comparator bench includes the bias block.
+     - cmp_noise, cmp_offset and cmp_delay netlists.
+   * - R10
+     - Code 512 was stated as zero input, which is a code edge, so a level at 0 V flips on any offset.
+     - minor
+     - Code 512 covers 0 to +1 LSB. Test levels sit at code centres.
+     - adc_dc levels.
+   * - R11
+     - A 1.14 um square cap_cmim is under the 1.30 um2 minimum, and one cap_cmim may not exceed 5625 um2.
+     - minor
+     - 1.15 um half-unit. Decoupling split into four 45 um squares.
+     - cdac netlist. DRC once the array is drawn.
+   * - R12
+     - The latch's clock inverter toggles from avdd in power-down (about 0.2 uA).
+     - minor
+     - The strobe gate comes ahead of any inverter.
+     - sleep bench at tt (stretch row powerdown_current_stretch).
+   * - R13
+     - 1 um2 NMOS loads add about 4 mV sigma of offset through their gm ratio, giving 15.1 mV at 3 sigma.
+     - minor
+     - Loads of at least 4 um2 and an offset budget that counts pair, loads and latch.
+     - Row offset.
+   * - R14
+     - Capacitor-mismatch DNL is 0.14 LSB sigma at mid-code, not 0.1.
+     - minor
+     - Budget restated.
+     - Row dnl (model, not built yet).
+
+Second review
+-------------
+
+A second reading of the plan found three cases. Each is entered here with its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Preamplifier memory between LP decisions. With gain 5 and an 8 ns time constant at ss_cold, D1 overdrives the outputs to about 300 mV, and 33 ns later 5 mV remain (0.56 LSB at the input), which moves the code edges at 767/768 and 256 in opposite directions. The model sees only static offset.
+     - serious
+     - The LP time constant is held to 5 ns at every corner by a project row. The model must take its LP thresholds from a transient in which the previous decision overdrives the preamplifier.
+     - cmp_noise prints tau_lp_ns, held by the project row preamp_settling. The model part is not built yet and stands in signoff/pending.
+   * - S2
+     - The .noise estimate leaves out the StrongARM's own noise, because at a DC point the latch is either reset or regenerated. A small latch adds about 140 uV referred to the input.
+     - serious
+     - The latch noise is estimated by .noise on the latch held balanced in its integration phase, divided by the preamplifier gain and added in rms to ln_uv and lp_uv.
+     - cmp_noise, row noise_low_noise_mode.
+   * - S3
+     - Sampler leakage during the 750 ns hold. A wide switch at ff_hot leaks toward an input side that has moved near a rail, about 1 LSB with a near-Nyquist sine, which neither the budget nor the model holds.
+     - serious
+     - The sampler is a T-switch whose middle node is held at the input common mode during hold, budgeted at 0.25 LSB of droop at ff_hot. The model must apply the measured droop at each decision.
+     - sampler bench prints droop_lsb, held by the project row hold_droop. The model part is not built yet and stands in signoff/pending.

@@ -1,0 +1,61 @@
+"""Code error of DC levels against the least-squares line."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from model.records import RecordError, conversions, read_table
+
+LSB = 1.8 / 1024
+MID_CODE = 511.5
+GAIN_LIMIT = 0.05
+OFFSET_LIMIT_LSB = 16
+
+
+def code_error(inputs, codes, per_level=2):
+    """Largest |mean code - line| over the levels, and whether the fitted line was used.
+
+    Conversions come in groups of per_level at one level. The line is fitted by least
+    squares; a line whose gain is off by more than 5% or whose offset is off by more than
+    16 LSB counts as no fit, and the ideal transfer is used in its place.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if len(inputs) != len(codes) or len(codes) < 2 * per_level or len(codes) % per_level:
+        raise RecordError(f"{len(codes)} conversions do not make whole levels of {per_level}")
+    level_inputs = inputs.reshape(-1, per_level).mean(axis=1)
+    level_codes = codes.reshape(-1, per_level).mean(axis=1)
+    slope, intercept = np.polyfit(level_inputs, level_codes, 1)
+    gain_error = abs(slope * LSB - 1)
+    offset_error = abs(intercept - MID_CODE)
+    fitted = gain_error <= GAIN_LIMIT and offset_error <= OFFSET_LIMIT_LSB
+    if not fitted:
+        slope, intercept = 1 / LSB, MID_CODE
+    error = np.abs(level_codes - (slope * level_inputs + intercept))
+    return float(np.max(error)), fitted
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("record", help="wrdata file of the adc_dc bench")
+    parser.add_argument("--conversions", type=int, default=16)
+    args = parser.parse_args(argv)
+    try:
+        found = conversions(read_table(args.record))
+        if len(found) != args.conversions:
+            raise RecordError(f"{len(found)} codes were presented, not {args.conversions}")
+        for number, one in enumerate(found):
+            ideal = int(np.floor(one.input_v / LSB)) + 512
+            print(f"conversion {number}: input {one.input_v * 1e3:9.3f} mV, code {one.code:4d}, ideal {ideal:4d}")
+        error, fitted = code_error([one.input_v for one in found], [one.code for one in found])
+    except RecordError as error:
+        print(f"adc_dc: {error}", file=sys.stderr)
+        return 1
+    print("error taken against the " + ("least-squares line" if fitted else "ideal transfer, as the line is off"))
+    print(f"code_error_lsb = {error:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
