@@ -65,7 +65,7 @@ Vinn vinn_src 0 pwl(0 {cm-d0/2}
 + )
 Rinn vinn_src vinn 500
 
-.tran 0.5n {(4.5+14*16)*tclk} 0 2n
+.tran 0.5n {(4.5+14*16)*tclk} 0 2n uic
 
 .control
 set wr_singlescale

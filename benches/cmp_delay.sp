@@ -16,7 +16,7 @@
 .csparam half_period={period/2}
 .csparam level={dvdd/2}
 
-* supplies, with a bypass capacitor on avdd
+* supplies, with an on-chip bypass capacitor on avdd
 vavdd avdd_s 0 {vdd}
 ravdd avdd_s avdd 1
 XCbypass avdd avss cap_cmim w=30u l=30u
@@ -63,7 +63,7 @@ set noaskquit
 save clk dec
 tran 1n $&t_stop
 
-* D2 strobes at the third falling clock edge and D8 at the tenth
+* measure D2 at the third falling clock edge and D8 at the tenth
 meas tran t_strobe_lp when v(clk)=level fall=3
 meas tran t_strobe_ln when v(clk)=level fall=10
 meas tran t_dec_lp when v(dec)=level rise=1 td=$&t_strobe_lp
@@ -72,7 +72,7 @@ let lp = (t_dec_lp - t_strobe_lp)*1e9
 let ln = (t_dec_ln - t_strobe_ln)*1e9
 let limit = half_period*1e9
 
-* a rise later than the next rising edge belongs to another decision
+* reject a rise that comes after the next rising edge, which belongs to a later decision
 if lp < limit and ln < limit
   echo "delay_lp_ns = $&lp"
   echo "delay_ln_ns = $&ln"

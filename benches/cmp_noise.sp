@@ -1,10 +1,13 @@
 * Comparator noise, gain and time constant in both preamplifier modes
 
-* The noise figures are estimates from .noise. The preamplifier output noise is taken
-* with the latch in reset, as during the high clock phase. The latch's own noise comes
-* from a second latch held in its integration phase and is added in rms after division
-* by the preamplifier gain.
+* The noise figures are estimates from .noise, since ngspice has no periodic noise
+* analysis. The preamplifier's output noise is taken with the latch in reset, as in the
+* high clock phase, and referred to the input through the DC gain. The latch's own noise
+* comes from a second latch held in its integration phase. Its input-referred density is
+* integrated over the integration window, divided by the preamplifier gain and added
+* in rms.
 
+.option chgtol=1e-16 trtol=15
 .param ln_level=0
 .csparam vdd_level={vdd}
 
@@ -41,15 +44,17 @@ rcmp cmp_en_s cmp_en 50
 xdut avdd avss vbp inp inn clk cmp_en en ln rst dec comparator
 XCdec dec avss cparasitic c=5f
 
-* latch timed from a strobe at the preamplifier's output common mode
+* latch strobed once with balanced inputs, for its integration time
 vlcm lcm 0 0.2
 xlt avdd avss lclk cmp_en lcm lcm ldec latch
 vlclk lclk_s 0 pulse({dvdd} 0 5n 1n 1n 60n 120n)
 rlclk lclk_s lclk 50
 XCldec ldec avss cparasitic c=5f
 
-* latch in its integration phase: the strobe is on and both integration nodes are held
-* at 0.2 V through 1 ohm, so the input pair stays in saturation as it is early in a decision
+* latch held in its integration phase
+* The strobe is on and both integration nodes are held at 0.2 V through 1 ohm, so the
+* input pair is in saturation as it is early in a decision. The output is the difference
+* of the two drain currents.
 vncm ncm 0 0.2
 vnin ncm ninp dc 0 ac 1
 rnin ncm ninn 1 noisy=0
@@ -70,14 +75,14 @@ while mode < 2
     reset
   end
 
-  * find the output common mode and move both latches to it
+  * move both latches to the preamplifier's output common mode
   op
   let cm_out = (v(xdut.outp) + v(xdut.outn))/2
   set cm_now = "$&cm_out"
   alter vlcm dc = $cm_now
   alter vncm dc = $cm_now
 
-  * gain and time constant against the top plates
+  * measure gain and time constant against the top plates
   ac dec 40 1k 3g
   let gain_vec = vm(xdut.outp, xdut.outn)/vm(inp, inn)
   meas ac t_gain find gain_vec at=1k
@@ -87,14 +92,14 @@ while mode < 2
   set gain_now = "$&t_gain"
   set tau_now = "$&tau_now"
 
-  * preamplifier output noise, integrated from the spectral density
+  * integrate the preamplifier output noise
   noise v(xdut.outp, xdut.outn) vin dec 40 1k 10g
   setplot previous
   let out_sq = integ(onoise_spectrum^2)
   let pre_now = sqrt(out_sq[length(out_sq) - 1])/$gain_now
   set pre_now = "$&pre_now"
 
-  * integration time of the latch from strobe to outputs at 0.25 V
+  * time the latch from the strobe to its outputs at 0.25 V
   tran 10p 50n
   let out_mean = (v(xlt.outa) + v(xlt.outb))/2
   meas tran t_strobe when v(lclk)=vdd_level/2 fall=1
@@ -102,7 +107,7 @@ while mode < 2
   let int_now = t_end - t_strobe
   set int_now = "$&int_now"
 
-  * latch noise over the integration window, referred through the gain
+  * integrate the latch noise over its window
   noise v(xln.mida, xln.midb) vnin dec 40 1k 100g
   setplot previous
   let window = (sin(pi*frequency*$int_now)/(pi*frequency*$int_now))^2
@@ -123,7 +128,7 @@ while mode < 2
     set ln_tau = $tau_now
     set ln_total = $total_now
   end
-  echo "t_mode $&mode gain $gain_now cm $cm_now tau $tau_now preamp $pre_now latch $latch_now window $int_now"
+  echo "mode $&mode: gain $gain_now, output common mode $cm_now V, preamplifier $pre_now V, latch $latch_now V over $int_now s"
   setplot const
   let mode = mode + 1
 end

@@ -14,11 +14,11 @@
 .param v_lp=0 v_ln=0
 .param t2={t1+period} t8={t1+7*period} t9={t1+8*period}
 .csparam t_read_lp={t1+7*period-1n}
-.csparam t_read_ln={t1+8.5*period+24n}
-.csparam t_stop={t1+8.5*period+25n}
+.csparam t_read_ln={t1+9*period-1n}
+.csparam t_stop={t1+9*period}
 .csparam dvdd_level={dvdd}
 
-* supplies, with a bypass capacitor on avdd
+* supplies, with an on-chip bypass capacitor on avdd
 vavdd avdd_s 0 {vdd}
 ravdd avdd_s avdd 1
 XCbypass avdd avss cap_cmim w=30u l=30u
@@ -69,7 +69,7 @@ let ln_high = range
 let step = 0
 
 while step < 12
-  * try the midpoints
+  * run the sequence at both midpoints
   let lp_try = (lp_low + lp_high)/2
   let ln_try = (ln_low + ln_high)/2
   set lp_text = "$&lp_try"
@@ -84,7 +84,7 @@ while step < 12
   set ln_text = "$&t_dec_ln"
   destroy all
 
-  * dec high means the input is above the offset
+  * keep the halves that still hold the thresholds, dec high meaning above
   setplot const
   if $lp_text > dvdd_level/2
     let lp_high = lp_try
@@ -96,7 +96,7 @@ while step < 12
   else
     let ln_low = ln_try
   end
-  echo "t_step $&step lp $&lp_try ln $&ln_try"
+  echo "step $&step: tried $&lp_try V in low-power and $&ln_try V in low-noise mode"
   let step = step + 1
 end
 

@@ -16,11 +16,14 @@ Rinn vinn_src vinn 500
 Vpd pd_src 0 pwl(0 {dvdd} {trel} {dvdd} {trel+1n} 0)
 Rpd pd_src pd 50
 
-.tran 0.5n {60*tclk} 0 2n
+.tran 0.5n {60*tclk} 0 2n uic
 
 * average over conversions 1 to 3, from both analog sources
 .meas tran supply_current avg i(Vavdd) from={18*tclk} to={60*tclk}
 .meas tran reference_current avg i(Vvref) from={18*tclk} to={60*tclk}
-.meas tran avg_uw param='-(supply_current*vdd + reference_current*vref)*1e6'
+.meas tran valid_level max v(valid) from={18*tclk} to={60*tclk}
+
+* Give no figure when no code was presented, so a run whose logic never started fails
+.meas tran avg_uw param='valid_level > dvdd/2 ? -(supply_current*vdd + reference_current*vref)*1e6 : 1/0'
 
 .end

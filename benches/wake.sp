@@ -17,7 +17,7 @@ Rinn vinn_src vinn 500
 Vpd pd_src 0 pwl(0 {dvdd} {trel1} {dvdd} {trel1+1n} 0 {tsleep} 0 {tsleep+1n} {dvdd} {trel2} {dvdd} {trel2+1n} 0)
 Rpd pd_src pd 50
 
-.tran 0.5n {105.5*tclk} 0 2n
+.tran 0.5n {105.5*tclk} 0 2n uic
 
 .control
 set wr_singlescale

@@ -14,8 +14,8 @@ XMsbn strobe_b strobe avss avss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * weak tail and loaded integration nodes, slow on purpose to cut the latch noise
 XMt tail strobe_b avdd avdd sg13_lv_pmos w=0.5u l=1u ng=1
-XCia mida avss cap_cmim w=8u l=8u
-XCib midb avss cap_cmim w=8u l=8u
+XCia mida avss cap_cmim w=7u l=7u
+XCib midb avss cap_cmim w=7u l=7u
 
 * input pair
 XM1 mida inp tail avdd sg13_lv_pmos w=2u l=0.25u ng=2
@@ -35,11 +35,13 @@ XMr4 midb strobe_b avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * output buffers
 * Equal inverters isolate the latch outputs from the SR latch, whose input capacitance
-* depends on the held decision and would otherwise bias the next one.
-XMbap outa_b outa avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMban outa_b outa avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMbbp outb_b outb avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMbbn outb_b outb avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* depends on the held decision and would otherwise bias the next one. They switch well
+* above the level where a metastable latch hovers (about 0.45 V), so a slow decision
+* never drives the SR latch with two middle levels.
+XMbap outa_b outa avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMban outa_b outa avss avss sg13_lv_nmos w=0.3u l=1u ng=1
+XMbbp outb_b outb avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMbbn outb_b outb avss avss sg13_lv_nmos w=0.3u l=1u ng=1
 
 * SR latch, set by outb and reset by outa, both active low after the buffers
 XMs1pa q outb_b avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1

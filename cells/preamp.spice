@@ -18,18 +18,19 @@ XMrs2n rst_on rst_b avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMt1 tail_lp vbp avdd avdd sg13_lv_pmos w=2u l=1u ng=1
 XMt2 tail_lp vbp avdd avdd sg13_lv_pmos w=2u l=1u ng=1
 
-* low-noise tail, three more units
+* low-noise tail, four more units
 XMt3 tail_ln vbp avdd avdd sg13_lv_pmos w=2u l=1u ng=1
 XMt4 tail_ln vbp avdd avdd sg13_lv_pmos w=2u l=1u ng=1
 XMt5 tail_ln vbp avdd avdd sg13_lv_pmos w=2u l=1u ng=1
+XMt6 tail_ln vbp avdd avdd sg13_lv_pmos w=2u l=1u ng=1
 XMsln tail_lp ln_b tail_ln avdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * enable switch
 XMsen common en_b tail_lp avdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* input pair, wide so that it stays in weak inversion at 2.5 times the current
-XM1 drn inp common common sg13_lv_pmos w=32u l=0.3u ng=4
-XM2 drp inn common common sg13_lv_pmos w=32u l=0.3u ng=4
+* input pair, wide so that it stays close to weak inversion at three times the current
+XM1 drn inp common common sg13_lv_pmos w=24u l=0.3u ng=4
+XM2 drp inn common common sg13_lv_pmos w=24u l=0.3u ng=4
 
 * cascodes with grounded gates hide the pair's drain capacitance from the outputs
 XMc1 outn avss drn common sg13_lv_pmos w=1u l=0.3u ng=1
@@ -37,31 +38,34 @@ XMc2 outp avss drp common sg13_lv_pmos w=1u l=0.3u ng=1
 
 * keep-alive
 * A trickle into each pair drain keeps the idle cascode's source from collapsing after
-* a large decision, which otherwise leaves D2 with memory of D1 at ss_cold.
+* a large decision, which otherwise leaves D2 with memory of D1 at ss_cold. The devices
+* are long for matching and no larger, since their gates load vbp at start-up.
 XMks keep en_b avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMka drn vbp keep avdd sg13_lv_pmos w=1u l=8u ng=1
 XMkb drp vbp keep avdd sg13_lv_pmos w=1u l=8u ng=1
 
 * low-power loads
-XRp outp avss avss rhigh w=0.85u l=116u
-XRn outn avss avss rhigh w=0.85u l=116u
+XRp outp avss avss rhigh w=1.1u l=152u
+XRn outn avss avss rhigh w=1.1u l=152u
 
 * low-noise load sections
 * The switches sit at the output end so that the idle section leaves no RC stub on the
-* outputs in low-power mode. The section is about 5% high, which trades the gain lost
-* to the pair's moderate inversion against the output common-mode shift.
+* outputs in low-power mode. The load in low-noise mode is about 15% above a third of
+* the low-power load, which makes up the gain that the pair loses to moderate inversion.
+* The keep-alive current, which does not scale with the mode, takes back part of the
+* common-mode rise that this causes.
 XMlrp outp ln_on lnrp avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMlrn outn ln_on lnrn avss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XRlp lnrp avss avss rhigh w=2u l=210u
-XRln lnrn avss avss rhigh w=2u l=210u
+XRlp lnrp avss avss rhigh w=3u l=257u
+XRln lnrn avss avss rhigh w=3u l=257u
 
 * low-noise load capacitors
-XClp outp lncp cap_cmim w=5.5u l=5.5u
-XCln outn lncn cap_cmim w=5.5u l=5.5u
-XMlcp lncp ln_on avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMlcn lncn ln_on avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XClp outp lncp cap_cmim w=5.3u l=5.3u
+XCln outn lncn cap_cmim w=5.3u l=5.3u
+XMlcp lncp ln_on avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMlcn lncn ln_on avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * reset short
-XMrst outp rst_on outn avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMrst outp rst_on outn avss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 .ends preamp

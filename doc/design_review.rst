@@ -113,5 +113,5 @@ A second reading of the plan found three cases. Each is entered here with its st
    * - S3
      - Sampler leakage during the 750 ns hold. A wide switch at ff_hot leaks toward an input side that has moved near a rail, about 1 LSB with a near-Nyquist sine, which neither the budget nor the model holds.
      - serious
-     - The sampler is a T-switch whose middle node is held at the input common mode during hold, budgeted at 0.25 LSB of droop at ff_hot. The model must apply the measured droop at each decision.
-     - sampler bench prints droop_lsb, held by the project row hold_droop. The model part is not built yet and stands in signoff/pending.
+     - Budgeted at 0.25 LSB of droop at ff_hot. The sampler is a T-switch whose middle node is held at the input common mode during hold, and it still droops 2.4 LSB with a plate at 0 V, because the plate-side NMOS leaks about 1.4 nA/um at zero gate voltage. A raised hold common mode or a negative gate drive is a plan change that needs its own review. The model must apply the measured droop at each decision.
+     - sampler bench prints droop_lsb, held by the project row hold_droop, which is unmet and listed in signoff/pending with the model part.

@@ -11,7 +11,7 @@ ngspice ran at full load and never advanced once the logic's first control outpu
 Whole-converter runs too slow
 -----------------------------
 
-The power bench took 135 s of CPU for 4.3 us at tt. ngspice cuts the transient tolerance trtol to 1 whenever XSPICE devices are present, which more than doubled the accepted time points, and the 0.5 ns maximum step set a floor of two points per nanosecond. The shared converter include now sets xtrtol=7, and the whole-converter decks allow a 2 ns maximum step. The power bench then measured 14.31 uW against 14.36 uW with trtol 1 on the same scratch run of 20 clocks, and took about 35% less time.
+The power bench took 135 s of CPU for 4.3 us at tt. ngspice cuts the transient tolerance trtol to 1 whenever XSPICE devices are present, and the 0.5 ns maximum step set a floor of two points per nanosecond. Setting xtrtol=7 and a 2 ns maximum step cut the time by about a third, but the adc_dc run then stopped with a time step too small about 4.4 ns after a latch strobe, while the StrongARM regenerated with 2 ns steps (xtrtol=3 failed earlier still). The decks keep ngspice's trtol of 1 and the 2 ns maximum step, which ran the same record to 8.3 us without a stop. The adc_dc bench stays above the plan's 5 minutes of CPU, which is listed in signoff/pending.
 
 Last code of a record lost
 --------------------------
@@ -58,10 +58,10 @@ Floating top plates at the operating point
 
 With the hold switch off at t = 0 the top plates floated, gmin and source stepping failed, and ngspice fell back to a transient start without saying so. The array bench now starts in track.
 
-Time step too small at latch strobes
-------------------------------------
+Logic stepped twice a clock
+---------------------------
 
-The whole-converter power run stopped with a time step too small at 1.19 us and 2.68 us, each just after a latch strobe, with no device named. The bridge that reads dec into the logic had one threshold at half of dvdd and no hysteresis, so a slow dec edge could cross it back and forth and flood ngspice with events. The bridge now has thresholds at 30% and 70% of dvdd, and the same run completed (16.5 uW at tt).
+To stop a time step too small that appeared just after latch strobes, the bridge into the logic was given thresholds at 30% and 70% of dvdd. Between them the bridge gives an unknown level, and Verilog counts both 0 to x and x to 1 as rising edges, so the control advanced twice on every clock and a conversion took seven clocks. The power bench still printed a plausible 16.5 uW. The bridge is back to one threshold at half of dvdd. The power and sleep benches now give no figure unless the logic is seen to run (a presented code, or the sampler held in track in power-down).
 
 Sampler on-resistance at ss_cold
 --------------------------------
@@ -97,3 +97,48 @@ The first sampler, a T of two transmission gates at L = 0.13 um, measured 4085 o
      - 2.40
 
 A bulk tied straight to the input forward-biased the middle-node junction by 0.45 V in hold, so the wells are switched to the input side while tracking and to their rail in hold. The version with isolbox p-wells gave the lowest on-resistance, but the whole converter then found no operating point, so the NMOS switches stay on the substrate. The 200 ohm and 0.25 LSB figures stay unmet. At ff_hot the plate-side NMOS leaks about 1.4 nA per um of width at zero gate voltage, so 0.25 LSB of droop allows under 1 um of it, which leaves at least about 3 kohm at ss_cold. Meeting both needs a plan change (a constant-gate-voltage switch for on-resistance, and a raised hold common mode or a negative gate drive for droop), which has to pass its own review.
+
+LN gain fell with a narrow input pair
+-------------------------------------
+
+With a 12 um pair the LN gain fell 15% below LP, because the pair entered moderate inversion at three times the current. The pair is now 24 um with grounded-gate cascodes that keep its drain capacitance off the outputs, and the LN load section is set 15% high.
+
+LP time constant too long
+-------------------------
+
+The wide pair's gate-drain and drain capacitance sat on the outputs and gave 4.9 to 5.9 ns at tt. The cascodes brought it to 3.8 ns at tt. It is still 5.04 ns at ss_cold, over the 5 ns row, because the load resistor was kept for gain margin.
+
+Wrong second decision at ss_cold
+--------------------------------
+
+After a 450 mV first decision the idle side's cascode source collapsed to 0.1 V, and a 48 um pair's drain took about 30 ns to recharge, so D2 was wrong at ss_cold. The pair went to 24 um and a small keep-alive current (1 um by 8 um from vbp, off with en) now feeds each pair drain. A 2 um keep-alive slowed the bias start-up at ss_cold to 110 ns.
+
+Latch hysteresis
+----------------
+
+A NOR SR latch loaded the StrongARM outputs unequally depending on the held decision. Equal buffers and a NAND SR latch replaced it.
+
+Latch too noisy
+---------------
+
+A strong-tail StrongARM gave 600 to 900 uV at the latch input, 90 to 150 uV at the comparator input. A weak tail with 73 fF integration capacitors brought it to 210 to 295 uV.
+
+Latch decisions near threshold in simulation
+--------------------------------------------
+
+With the default charge tolerance, time steps of 1 to 11 ns crossed a regeneration time constant of about 0.2 ns, and Gear damped the growth, gave wrong decisions or stopped with a time step too small. The comparator benches set chgtol=1e-16. The latch's output buffers also switched at 0.58 V, close to the 0.45 V where the latch hovers, so the SR latch saw two middle levels; skewed buffers fixed it, and the 30-sample offset run then had no failed sample against 2 of 30 before.
+
+Mode shift from resistor mismatch
+---------------------------------
+
+The rhigh load mismatch changes weight between the modes and gave 0.22 mV sigma of shift. Larger LP and LN resistors brought it to 0.16 mV sigma at the DC point.
+
+Noise integral read as a variance
+---------------------------------
+
+ngspice's onoise_total is an rms voltage unless sqrnoise is set. The noise bench integrates the spectrum itself.
+
+Converter gain over 5% at ff_hot
+--------------------------------
+
+adc_dc at ff_hot gave a least-squares gain 5.13% high (4.62% at tt), so the row takes the error against the ideal transfer and reads 23.5 LSB. The top plates carry about 5% of parasitic from the sampler's plate-side switches, the comparator's input pair and the estimated wires, and at ff_hot the array's capacitors are 10% low while the junctions are not. This is open in signoff/pending until the plate-side parasitic is cut.

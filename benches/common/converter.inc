@@ -1,9 +1,10 @@
 * Converter with supplies, clock and conversion logic
 
-.param tclk = {1/14e6}
+* Every deck starts its transient from zero with uic, as at power-up with pd high. At the
+* operating point the logic has not yet applied its reset, so the sampler is open and the
+* top plates float, and at ss_cold ngspice found no operating point.
 
-* Keep ngspice's own step control. XSPICE nodes would otherwise cut trtol to 1 and triple the run time.
-.option xtrtol=7
+.param tclk = {1/14e6}
 
 * supplies through their source impedance
 Vavdd avdd_src 0 {vdd}
@@ -18,7 +19,7 @@ Rclk clk_src clk 50
 
 * conversion logic, co-simulated in Icarus from the RTL
 .model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_ctrl.vvp"]
-.model logic_in adc_bridge in_low={0.3*dvdd} in_high={0.7*dvdd} rise_delay=100p fall_delay=100p
+.model logic_in adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=100p fall_delay=100p
 .model logic_out dac_bridge out_low=0 out_high={dvdd} t_rise=100p t_fall=100p
 alogic_in [clk pd dec] [clk_d pd_d dec_d] logic_in
 alogic [clk_d pd_d dec_d]

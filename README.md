@@ -27,7 +27,41 @@ A conversion takes clocks c0 to c13. The input is tracked in c0 and c1 and sampl
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet), from one `signoff run signoff/sar.toml` on this repository, and is the worst over the corners that its row names: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs). Offset and mode shift are mean and 3 sigma over 30 mismatch samples at tt. The model rows have no figure until the converter model exists. Open rows are listed with their reasons in signoff/pending.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| conversion_typical, code error of eight DC levels | at most 1 LSB | 0.48 LSB | tt | met |
+| conversion, the same at every corner | at most 1 LSB | 23.5 LSB | ff_hot (0.31 at ss_cold) | open: line gain 5.1% high |
+| wake_up, release to first settled code | at most 1.2 us | 1.068 us | every corner | met |
+| active_power at 1 MS/s | at most 180 uW | 15.0 uW | tt | met |
+| powerdown_current | at most 2 uA | 0.24 uA | ff_hot | met |
+| powerdown_current_stretch | at most 0.2 uA | 0.0049 uA | tt | met (stretch) |
+| bias_startup | at most 120 ns | 91.5 ns | ss_cold | met |
+| noise_low_noise_mode, estimate from .noise | at most 200 uV rms | 187 uV rms | ff_hot | met |
+| offset, 3 sigma | within 15 mV | 4.19 mV | tt, 30 samples | met |
+| mode_shift, 3 sigma | within 0.9 mV | 0.54 mV | tt, 30 samples | met |
+| sndr, dnl, model agreement | 57 dB, 0.9 LSB, 1 and 2 LSB | none | model | open: model not built |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | Icarus | met |
+| flow_violations, setup and hold slack | 0, at least 0 ns | 0, 3.61 ns, 0.136 ns | slow and fast, 5% derate | met |
+
+The project's own rows on the blocks:
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| preamp_gain | at least 5 | 5.18 | ss_cold | met |
+| gain_match, LN against LP | at most 5% | 5.35% | ff_hot | open |
+| cm_match, LN against LP | at most 20 mV | 23.1 mV | ff_hot | open |
+| preamp_settling, LP time constant | at most 5 ns | 5.04 ns | ss_cold | open |
+| comparator_delay at 1 mV | at most 25 ns | 17.3 ns | ss_cold | met |
+| tail_settling_d1, tail_settling_d7 | at most 5% | 0.14%, 0.05% | ss_cold | met |
+| sampler_on_resistance | at most 200 ohm | 1474 ohm | ss_cold | open |
+| sampler_flatness | at most 60 ohm | 1390 ohm | ss_cold | open |
+| hold_droop | at most 0.25 LSB | 2.40 LSB | ff_hot | open |
+| sampler_settling | at most 50 ns | 14.0 ns | ss_cold | met |
+| dac_ratio, dac_settling, dac_common_mode | 1%, 15 ns, 1 mV | 0.59%, 11.0 ns, 0.018 mV | worst corner | met |
+
+Two planted faults are caught: the control raising ln one clock late fails logic_bench, and the bias start-up branch without its bias_en switch draws 6.1 uA in power-down at ff_hot and fails powerdown_current.
 
 ## Using the repository
 
