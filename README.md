@@ -45,7 +45,7 @@ Every figure below is from the schematic (no block is drawn yet), from one `sign
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | Icarus | met |
 | flow_violations, setup and hold slack | 0, at least 0 ns | 0, 3.61 ns, 0.136 ns | slow and fast, 5% derate | met |
 
-The project's own rows on the blocks:
+The project's own rows carry active power, power-down current, offset and mode shift to every corner (without mismatch), and hold the blocks:
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
