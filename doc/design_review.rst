@@ -24,7 +24,7 @@ First review
      - The start-up injector of the bias conducts in power-down, because the clamp holds the bias in its zero-current state. An injector strong enough for 120 ns at ss_cold draws 3 to 4 uA at ff_hot.
      - serious
      - The start-up branch is switched off by bias_en, and its sense node is held in the running state in power-down.
-     - sleep bench at ff_hot (row powerdown_current). bias bench from the clamped state (row bias_startup). The planted fault that removes the switch is not built yet and is listed in signoff/pending.
+     - sleep bench at ff_hot (row powerdown_current, 0.24 uA). bias bench from the clamped state (row bias_startup). The planted fault bias_startup removes the switch, draws 6.1 uA at ff_hot and fails powerdown_current.
    * - R3
      - A model that takes the top-plate parasitic from the array alone misses the sampler's junctions and the input pair's gate (20 to 40 fF), so model and transistors differ by 2 to 6 LSB.
      - serious
@@ -49,7 +49,7 @@ First review
      - Ceilings of 10 minutes a whole-circuit run and 2 minutes a model sample, with the model fault's 30 samples, give 250 to 300 CPU-minutes.
      - minor
      - Ceilings of 5, 10 and 1 minutes, both bisections in one run, the model fault counted.
-     - .ci/run prints its duration. Each bench was timed once (doc/failures.rst).
+     - .ci/run prints its duration. adc_dc (9.4 CPU-minutes at tt) and a cmp_offset sample (100 to 105 s) are over their ceilings and listed in signoff/pending.
    * - R8
      - The tail switch kicks vbp on every en and ln edge, which a bench with idle tails never sees.
      - minor
@@ -103,12 +103,12 @@ A second reading of the plan found three cases. Each is entered here with its st
    * - S1
      - Preamplifier memory between LP decisions. With gain 5 and an 8 ns time constant at ss_cold, D1 overdrives the outputs to about 300 mV, and 33 ns later 5 mV remain (0.56 LSB at the input), which moves the code edges at 767/768 and 256 in opposite directions. The model sees only static offset.
      - serious
-     - The LP time constant is held to 5 ns at every corner by a project row. The model must take its LP thresholds from a transient in which the previous decision overdrives the preamplifier.
-     - cmp_noise prints tau_lp_ns, held by the project row preamp_settling. The model part is not built yet and stands in signoff/pending.
+     - The LP time constant is held to 5 ns at every corner by a project row. It is 5.04 ns at ss_cold, and a scratch waveform of the delay bench showed about 0.44 mV (0.25 LSB) left at the input at the D2 strobe after a -449 mV D1, with D2 still correct at 1 mV. The model must take its LP thresholds from a transient in which the previous decision overdrives the preamplifier.
+     - cmp_noise prints tau_lp_ns, held by the project row preamp_settling, which is unmet at ss_cold and listed in signoff/pending with the model part.
    * - S2
      - The .noise estimate leaves out the StrongARM's own noise, because at a DC point the latch is either reset or regenerated. A small latch adds about 140 uV referred to the input.
      - serious
-     - The latch noise is estimated by .noise on the latch held balanced in its integration phase, divided by the preamplifier gain and added in rms to ln_uv and lp_uv.
+     - The latch noise is estimated by .noise on the latch held balanced in its integration phase, divided by the preamplifier gain and added in rms to ln_uv and lp_uv. A weak latch tail with 73 fF integration capacitors keeps the latch at 49 uV referred to the input at ff_hot, and the total is 187 uV.
      - cmp_noise, row noise_low_noise_mode.
    * - S3
      - Sampler leakage during the 750 ns hold. A wide switch at ff_hot leaks toward an input side that has moved near a rail, about 1 LSB with a near-Nyquist sine, which neither the budget nor the model holds.

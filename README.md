@@ -27,7 +27,7 @@ A conversion takes clocks c0 to c13. The input is tracked in c0 and c1 and sampl
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from one `signoff run signoff/sar.toml` on this repository, and is the worst over the corners that its row names: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs). Offset and mode shift are mean and 3 sigma over 30 mismatch samples at tt. The model rows have no figure until the converter model exists. Open rows are listed with their reasons in signoff/pending.
+Every figure below is from the schematic (no block is drawn yet), from one `signoff run signoff/sar.toml` of the CI run (.ci/run on a clean clone, 18 minutes on 8 cores), and is the worst over the corners that its row names: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs). Offset and mode shift are mean and 3 sigma over 30 mismatch samples at tt. The model rows have no figure until the converter model exists. Open rows are listed with their reasons in signoff/pending.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -49,6 +49,9 @@ The project's own rows carry active power, power-down current, offset and mode s
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
+| active_power_corners | at most 180 uW | 28.6 uW | ff_hot | met |
+| powerdown_current_corners | at most 2 uA | 0.24 uA | ff_hot | met |
+| offset_corners, mode_shift_corners, no mismatch | within 15 mV, within 0.9 mV | 0.004 mV, 0.008 mV | every corner | met |
 | preamp_gain | at least 5 | 5.18 | ss_cold | met |
 | gain_match, LN against LP | at most 5% | 5.35% | ff_hot | open |
 | cm_match, LN against LP | at most 20 mV | 23.1 mV | ff_hot | open |
