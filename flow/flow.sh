@@ -57,7 +57,7 @@ echo "flow: stock flow took $(( $(date +%s) - start )) s"
 [ -s "$results/6_final.odb" ] || fail "the flow wrote no build/flow/results/.../6_final.odb"
 [ -f "$reports/5_route_drc.rpt" ] || fail "the flow wrote no build/flow/reports/.../5_route_drc.rpt"
 
-# Write the sign-off timing session
+# Write the corner timing script
 cat > "$timing/corner.tcl" <<'EOF'
 read_liberty $::env(CORNER_LIB)
 read_db $::env(CORNER_ODB)
@@ -94,7 +94,7 @@ foreach net [[ord::get_db_block] getNets] {
 puts "unrouted nets $unrouted"
 EOF
 
-# Time each corner in its own session
+# Time each corner in its own openroad run
 # Slow pairs with the kit's maximum extraction rules and fast with its minimum.
 for corner in slow fast; do
     case $corner in
