@@ -1,4 +1,4 @@
-* Top-plate sampling switches
+* Bootstrapped top-plate sampling switches
 
 * Well that follows node while track is high and rests on avdd in hold
 .subckt sampler_nwell well node track track_b avdd avss
@@ -7,68 +7,97 @@ XMT_P node track_b well avdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMH well track avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends sampler_nwell
 
+* One side: a transmission gate whose NMOS gate is bootstrapped to the input plus avdd
+.subckt sampler_gate avdd avss track track_b release input plate
+
+* switch pair
+* The plate takes the drains, the shared inner diffusion of an even finger count, to keep
+* the plate-side junctions small (about 7.5 fF a side with the overlaps). Channels stay at
+* 0.13 um because longer ones leak more in this kit.
+* NMOS: sets the on-resistance, about 140 ohm at ss and 1.08 V. Its leakage at zero gate
+* voltage, about 2 nA/um at ff_hot, sets the hold droop.
+XMN plate gate input avss sg13_lv_nmos w=8u l=0.13u ng=2
+* PMOS: flattens the range near 0.9 V, where the NMOS has its largest body effect
+XMP plate track_b input well sg13_lv_pmos w=4u l=0.13u ng=2
+XWELL well input track track_b avdd avss sampler_nwell
+
+* bootstrap capacitor, about 440 fF, over ten times the load on node gate
+XCB boost bottom cap_cmim w=17u l=17u
+
+* charge to avdd in hold, well within a 60 ns hold
+* The bottom plate is released late, after the gate is up, because a floating bottom plate
+* is pulled below avss while the capacitor charges the gate.
+XMCHARGE avdd gate boost boost sg13_lv_pmos w=1u l=0.13u ng=1
+XMBOTTOM bottom release avss avss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* put the capacitor across gate and input in track, the gate up within about 0.3 ns
+XMTOP gate turn_on boost boost sg13_lv_pmos w=2u l=0.13u ng=1
+XMFOLLOW bottom gate input avss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* steer the gate of XMTOP
+* XMSTART pulls turn_on down at the start of track, and XMKEEP then holds it at the input
+* level, so XMTOP never sees more than avdd across its oxide.
+XMSTART turn_on track bottom avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMKEEP turn_on gate bottom avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMOFF turn_on track avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* discharge in hold through a cascode
+* In track the cascode's source is held at avdd, so neither device sees more than avdd
+* from drain to source while the gate sits at the input plus avdd. A fast gate fall keeps
+* the NMOS turn-off instant nearly independent of the input: with a 1 um cascode and
+* discharge device the distortion was 10 dB higher at ss_cold.
+XMCASCODE gate avdd middle avss sg13_lv_nmos w=8u l=0.13u ng=2
+XMDISCHARGE middle track_b avss avss sg13_lv_nmos w=4u l=0.13u ng=1
+XMLIFT middle track_b avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* estimated wire loads until drawn
+XCW_WELL well avss cparasitic c=6f
+XCW_GATE gate avss cparasitic c=3f
+XCW_BOOST boost avss cparasitic c=5f
+XCW_BOTTOM bottom avss cparasitic c=5f
+.ends sampler_gate
+
 .subckt sampler avdd avss sample vinp vinn topp topn
 
-* Each side is a T of two gates with its middle clamped to the input common mode in hold,
-* so a plate held near mid-scale sees almost no voltage across the inner gate. Channels
-* stay at 0.13 um because longer ones leak more in this kit.
-
-* Every PMOS switch sits in its own n-well, which follows the switch's input-side terminal
-* while tracking and goes to avdd in hold. This removes the PMOS body effect that closes
-* both devices near 0.55 V at ss_cold, and no junction is forward biased in hold. The
-* n-well to substrate loads are estimates until the layout exists. The NMOS switches stay
-* on the substrate, because with isolbox p-wells the whole converter found no operating
-* point.
-
 * sample buffer
-* The inner gate opens first and sets the sampling instant, so the outer gate's channel
-* charge goes to the input rather than the plate. The wells switch with the outer gate,
-* after the plate is isolated. The clamp closes last.
-XMA_P inner_b sample avdd avdd sg13_lv_pmos w=12u l=0.13u ng=2
-XMA_N inner_b sample avss avss sg13_lv_nmos w=6u l=0.13u ng=1
-XMB_P inner inner_b avdd avdd sg13_lv_pmos w=8u l=0.13u ng=2
-XMB_N inner inner_b avss avss sg13_lv_nmos w=4u l=0.13u ng=1
-XMC_P outer_b inner avdd avdd sg13_lv_pmos w=12u l=0.13u ng=2
-XMC_N outer_b inner avss avss sg13_lv_nmos w=6u l=0.13u ng=1
-XMD_P outer outer_b avdd avdd sg13_lv_pmos w=24u l=0.13u ng=5
-XMD_N outer outer_b avss avss sg13_lv_nmos w=12u l=0.13u ng=2
-XME_P hold outer avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XME_N hold outer avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMA_P sample_b sample avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMA_N sample_b sample avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* input common mode, about 480 kohm from each input
-XRCP vinp common avss rhigh w=0.5u l=148u
-XRCN vinn common avss rhigh w=0.5u l=148u
+* non-overlapping track and track_b
+* A cross-coupled pair of NOR gates. At the start of track, track_b falls before track
+* rises, so the discharge path is off before the capacitor meets the gate. At the sampling
+* edge, track falls first and track_b then opens both switches together.
+XMHN_P1 hold_series sample avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMHN_P2 hold_raw track hold_series avdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMHN_N1 hold_raw sample avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMHN_N2 hold_raw track avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMTN_P1 track_series sample_b avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMTN_P2 track_raw track_b track_series avdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMTN_N1 track_raw sample_b avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMTN_N2 track_raw track_b avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* The inner NMOS width trades on-resistance below mid-scale at ss_cold against its
-* off-state leakage at ff_hot, which sets the droop of a plate held at 0 V. The outer
-* gate can be wide because its charge and junctions load the input, not the plate.
-* The plate and the middle node take the drains, the shared inner diffusions of an even
-* finger count, to keep their junctions small.
+* drivers, track_b for both PMOS switches and discharge paths
+XMHB_P hold_mid hold_raw avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMHB_N hold_mid hold_raw avss avss sg13_lv_nmos w=1u l=0.13u ng=1
+XMHC_P track_b hold_mid avdd avdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMHC_N track_b hold_mid avss avss sg13_lv_nmos w=4u l=0.13u ng=1
+XMTB_P track_mid track_raw avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMTB_N track_mid track_raw avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMTC_P track track_mid avdd avdd sg13_lv_pmos w=3u l=0.13u ng=1
+XMTC_N track track_mid avss avss sg13_lv_nmos w=1.5u l=0.13u ng=1
 
-* p side
-XMPON midp outer vinp avss sg13_lv_nmos w=80u l=0.13u ng=16
-XMPOP midp outer_b vinp p_outer_nwell sg13_lv_pmos w=160u l=0.13u ng=32
-XMPIN topp inner midp avss sg13_lv_nmos w=10u l=0.13u ng=2
-XMPIP topp inner_b midp p_inner_nwell sg13_lv_pmos w=24u l=0.13u ng=4
-XMPM midp hold common avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* late release of the bottom plates, three slow inverters after track
+* Long channels delay both edges by about 1 ns: the bottom plate is held until the gate
+* is up, and is grounded only after the gate has fallen.
+XMRA_P release_a track avdd avdd sg13_lv_pmos w=0.3u l=1u ng=1
+XMRA_N release_a track avss avss sg13_lv_nmos w=0.3u l=1u ng=1
+XMRB_P release_b release_a avdd avdd sg13_lv_pmos w=0.3u l=1u ng=1
+XMRB_N release_b release_a avss avss sg13_lv_nmos w=0.3u l=1u ng=1
+XMRC_P release release_b avdd avdd sg13_lv_pmos w=0.3u l=1u ng=1
+XMRC_N release release_b avss avss sg13_lv_nmos w=0.3u l=1u ng=1
 
-* p side wells
-XWPON p_outer_nwell vinp outer outer_b avdd avss sampler_nwell
-XWPIN p_inner_nwell midp outer outer_b avdd avss sampler_nwell
-XCPO p_outer_nwell avss cparasitic c=50f
-XCPI p_inner_nwell avss cparasitic c=14f
-
-* n side
-XMNON midn outer vinn avss sg13_lv_nmos w=80u l=0.13u ng=16
-XMNOP midn outer_b vinn n_outer_nwell sg13_lv_pmos w=160u l=0.13u ng=32
-XMNIN topn inner midn avss sg13_lv_nmos w=10u l=0.13u ng=2
-XMNIP topn inner_b midn n_inner_nwell sg13_lv_pmos w=24u l=0.13u ng=4
-XMNM midn hold common avss sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-* n side wells
-XWNON n_outer_nwell vinn outer outer_b avdd avss sampler_nwell
-XWNIN n_inner_nwell midn outer outer_b avdd avss sampler_nwell
-XCNO n_outer_nwell avss cparasitic c=50f
-XCNI n_inner_nwell avss cparasitic c=14f
+* p and n sides
+XGP avdd avss track track_b release vinp topp sampler_gate
+XGN avdd avss track track_b release vinn topn sampler_gate
 
 .ends sampler

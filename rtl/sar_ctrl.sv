@@ -42,9 +42,11 @@ module sar_ctrl (
         else if (ready) phase <= next;
 
     // Register the analog controls of the clock being entered
+    // The sampler holds in power-down so that its bootstrap capacitors stay charged, and the
+    // first conversion after a release tracks in c1 alone.
     always_ff @(posedge clk or posedge pd)
         if (pd) begin
-            sample <= 1'b1;
+            sample <= 1'b0;
             en     <= 1'b0;
             ln     <= 1'b0;
             rst    <= 1'b0;

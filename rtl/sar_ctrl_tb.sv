@@ -72,11 +72,12 @@ module sar_ctrl_tb;
         endcase
     endfunction
 
-    // Controls in power-down and before the first c0
-    localparam step_t IDLE = {1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 4'd0};
+    // Controls in power-down and before the first c0, with the sampler holding
+    localparam step_t IDLE = {1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 4'd0};
 
     // Reference model state
     bit         model_running;
+    bit         model_first;
     int         model_edges;
     int         model_phase;
     logic [8:0] model_up, model_dn;
@@ -113,6 +114,7 @@ module sar_ctrl_tb;
     // Clear the model as pd does
     task automatic model_reset();
         model_running = 1'b0;
+        model_first   = 1'b0;
         model_edges   = 0;
         model_phase   = 0;
         model_up      = '0;
@@ -133,6 +135,7 @@ module sar_ctrl_tb;
         if (!model_running) begin
             if (model_edges == 2) begin
                 model_running = 1'b1;
+                model_first   = 1'b1;
                 model_phase   = 0;
             end
             return;
@@ -160,6 +163,7 @@ module sar_ctrl_tb;
                                          model_result, held_code));
         end
 
+        model_first = 1'b0;
         model_phase = (model_phase + 1) % CLOCKS;
         if (model_phase == 0) begin
             model_up     = '0;
@@ -186,7 +190,9 @@ module sar_ctrl_tb;
 
         checks++;
 
+        // The first c0 after a release still holds
         step = model_running ? step_of(model_phase) : IDLE;
+        if (model_first) step.sample = 1'b0;
         compare("sample",  sample,  step.sample);
         compare("bias_en", bias_en, pd === 1'b0);
         compare("en",      en,      step.en);

@@ -16,13 +16,18 @@ def write_record(path, inputs, codes, releases=(), sleeps=(), starts=None, step=
     starts = list(starts) if starts is not None else [4 + 14 * number for number in range(len(codes))]
     end = (max(starts) + 15) * CLOCK
     time = np.arange(0, end, step)
-    sample = np.full(time.shape, LEVEL)
+    sample = np.zeros(time.shape)
     valid = np.zeros(time.shape)
     vdiff = np.zeros(time.shape)
     bits = np.zeros((10, time.size))
+    previous = None
     for start, volts, code in zip(starts, inputs, codes):
         first = start * CLOCK
-        sample[(time >= first + 2 * CLOCK) & (time < first + 14 * CLOCK)] = 0
+
+        # Track in c0 and c1, or in c1 alone when no conversion came just before
+        track_from = first if previous == start - 14 else first + CLOCK
+        sample[(time >= track_from) & (time < first + 2 * CLOCK)] = LEVEL
+        previous = start
         vdiff[time >= first] = volts
         valid[(time >= first + 13 * CLOCK) & (time < first + 14 * CLOCK)] = LEVEL
         for position in range(10):
