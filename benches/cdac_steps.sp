@@ -1,6 +1,7 @@
 * DAC bit steps
 
 .csparam dvdd_level={dvdd}
+.csparam vref_level={vref}
 
 * Supplies and reference
 Vavdd avdd_source 0 {vdd}
@@ -60,13 +61,26 @@ Rup0 up0_source up0 50
 
 XDAC vref avss topp topn up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cdac
 
-* Comparator input stand-in
-XCLP topp avss cap_cmim w=2u l=2u
-XCLN topn avss cap_cmim w=2u l=2u
+* Comparator with its bias, preamplifier on in LP and latch idle, as in D1 to D6
+XB avdd avss bias_en vbp bias
+XCMP avdd avss vbp topp topn clk cmp_en en ln rst dec comparator
+Vbias_en bias_en_source 0 {dvdd}
+Rbias_en bias_en_source bias_en 50
+Ven en_source 0 {dvdd}
+Ren en_source en 50
+Vln ln_source 0 0
+Rln ln_source ln 50
+Vrst rst_source 0 0
+Rrst rst_source rst 50
+Vcmp_en cmp_en_source 0 0
+Rcmp_en cmp_en_source cmp_en 50
+Vclk clk_source 0 0
+Rclk clk_source clk 50
+XCdec dec avss cparasitic c=5f
 
-* Estimated wire loads to the sampler and comparator
-XCWP topp avss cparasitic c=20f
-XCWN topn avss cparasitic c=20f
+* Estimated wire loads between the blocks, as in the converter's top
+XCWP topp avss cparasitic c=25f
+XCWN topn avss cparasitic c=25f
 
 .tran 0.5n 2.8u
 
@@ -102,7 +116,8 @@ foreach bit 8 7 6 5 4 3 2 1 0
   let cm_shift[2 * $bit + 1] = abs(m_c3 - m_c2)
   let report_dn = step_dn[$bit]
   let report_up = step_up[$bit]
-  echo "bit $bit: dn step $&report_dn V, up step $&report_up V"
+  let report_cm = 1000 * max(cm_shift[2 * $bit], cm_shift[2 * $bit + 1])
+  echo "bit $bit: dn step $&report_dn V, up step $&report_up V, common-mode move $&report_cm mV"
 end
 
 * Step error is the worst |step / (2^K LSB) - 1| of either direction, with the
@@ -126,11 +141,22 @@ if measured > 0
   end
   echo "step_error_pct = $&step_error"
 
+  * Report the same errors in LSB, as a code step would see them
+  let error_lsb = vecmax(error_dn * weight)
+  if vecmax(error_up * weight) > error_lsb
+    let error_lsb = vecmax(error_up * weight)
+  end
+  echo "step_error_lsb = $&error_lsb"
+
   * Report the largest settled common-mode move of any step
   let cm_move = 1000 * vecmax(cm_shift)
   echo "cm_move_mv = $&cm_move"
   let msb_step = 1000 * step_dn[8]
   echo "msb_step_mv = $&msb_step"
+
+  * Read the top-plate parasitic from the MSB step, whose ideal is vref/2
+  let parasitic = 100 * (vref_level / 2 / step_dn[8] - 1)
+  echo "plate_parasitic_pct = $&parasitic"
 
   * Settle bit 8 to a quarter LSB, from its input at half swing
   let band = 0.25 * lsb_dn

@@ -1,24 +1,27 @@
 * Differential capacitor DAC
 
-* Plates named by their count of 1.15 um unit squares
+* Plates named by their count of 1.6 um unit squares
 * The kit adds 40 aF/um of fringe to 1.5 fF/um2 of area, so one plate with the
 * area of 256 squares falls 8% short of them. Each plate of up to eight squares
 * is sized to match their area and fringe together, and larger groups are built
 * from eight-square plates, which keeps the bit ratios at the capacitor corners.
+* The square is 1.6 um so that a side holds 4.2 pF (3.8 pF at bcs). The top plate
+* carries about 115 fF at ff_hot outside the array (comparator input near 60 fF,
+* sampler, wires), which the converter's gain sees, and this keeps it under 3%.
 .subckt cdac_plate1 top bottom
-XC1 top bottom cap_cmim w=1.15u l=1.15u
+XC1 top bottom cap_cmim w=1.6u l=1.6u
 .ends cdac_plate1
 
 .subckt cdac_plate2 top bottom
-XC1 top bottom cap_cmim w=1.56u l=1.74u
+XC1 top bottom cap_cmim w=2.225u l=2.345u
 .ends cdac_plate2
 
 .subckt cdac_plate4 top bottom
-XC1 top bottom cap_cmim w=2.285u l=2.42u
+XC1 top bottom cap_cmim w=3.115u l=3.395u
 .ends cdac_plate4
 
 .subckt cdac_plate8 top bottom
-XC1 top bottom cap_cmim w=3.31u l=3.385u
+XC1 top bottom cap_cmim w=4.5u l=4.745u
 .ends cdac_plate8
 
 .subckt cdac_plate16 top bottom
@@ -56,51 +59,51 @@ XMN out in avss avss sg13_lv_nmos w={wn} l=0.13u ng=1
 .subckt cdac vref avss topp topn up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 
 * Bit 8, 256 squares a half
-* Drivers shrink with the plate down to minimum width. Bit 8 settles to a
-* quarter LSB in about 11 ns at ss_cold against 15 ns, and wider drivers
-* would only add leakage on vref.
-XDPA8 vref avss dn8 pa8 cdac_inverter wp=1u wn=0.4u
-XDPB8I vref avss up8 upi8 cdac_inverter wp=0.3u
-XDPB8 vref avss upi8 pb8 cdac_inverter wp=1u wn=0.4u
-XDNA8 vref avss up8 na8 cdac_inverter wp=1u wn=0.4u
-XDNB8I vref avss dn8 dni8 cdac_inverter wp=0.3u
-XDNB8 vref avss dni8 nb8 cdac_inverter wp=1u wn=0.4u
+* Drivers shrink with the plate down to minimum width. They scale with the
+* plate from a 1 um PMOS that settled bit 8 of a 2.2 pF array in 11 ns at
+* ss_cold; wider drivers would only add leakage on vref.
+XDPA8 vref avss dn8 pa8 cdac_inverter wp=2u wn=0.8u
+XDPB8I vref avss up8 upi8 cdac_inverter wp=0.6u wn=0.25u
+XDPB8 vref avss upi8 pb8 cdac_inverter wp=2u wn=0.8u
+XDNA8 vref avss up8 na8 cdac_inverter wp=2u wn=0.8u
+XDNB8I vref avss dn8 dni8 cdac_inverter wp=0.6u wn=0.25u
+XDNB8 vref avss dni8 nb8 cdac_inverter wp=2u wn=0.8u
 XCPA8 topp pa8 cdac_plate256
 XCPB8 topp pb8 cdac_plate256
 XCNA8 topn na8 cdac_plate256
 XCNB8 topn nb8 cdac_plate256
 
 * Bit 7
-XDPA7 vref avss dn7 pa7 cdac_inverter wp=0.5u wn=0.2u
-XDPB7I vref avss up7 upi7 cdac_inverter
-XDPB7 vref avss upi7 pb7 cdac_inverter wp=0.5u wn=0.2u
-XDNA7 vref avss up7 na7 cdac_inverter wp=0.5u wn=0.2u
-XDNB7I vref avss dn7 dni7 cdac_inverter
-XDNB7 vref avss dni7 nb7 cdac_inverter wp=0.5u wn=0.2u
+XDPA7 vref avss dn7 pa7 cdac_inverter wp=1u wn=0.4u
+XDPB7I vref avss up7 upi7 cdac_inverter wp=0.3u
+XDPB7 vref avss upi7 pb7 cdac_inverter wp=1u wn=0.4u
+XDNA7 vref avss up7 na7 cdac_inverter wp=1u wn=0.4u
+XDNB7I vref avss dn7 dni7 cdac_inverter wp=0.3u
+XDNB7 vref avss dni7 nb7 cdac_inverter wp=1u wn=0.4u
 XCPA7 topp pa7 cdac_plate128
 XCPB7 topp pb7 cdac_plate128
 XCNA7 topn na7 cdac_plate128
 XCNB7 topn nb7 cdac_plate128
 
 * Bit 6
-XDPA6 vref avss dn6 pa6 cdac_inverter wp=0.25u
+XDPA6 vref avss dn6 pa6 cdac_inverter wp=0.5u wn=0.2u
 XDPB6I vref avss up6 upi6 cdac_inverter
-XDPB6 vref avss upi6 pb6 cdac_inverter wp=0.25u
-XDNA6 vref avss up6 na6 cdac_inverter wp=0.25u
+XDPB6 vref avss upi6 pb6 cdac_inverter wp=0.5u wn=0.2u
+XDNA6 vref avss up6 na6 cdac_inverter wp=0.5u wn=0.2u
 XDNB6I vref avss dn6 dni6 cdac_inverter
-XDNB6 vref avss dni6 nb6 cdac_inverter wp=0.25u
+XDNB6 vref avss dni6 nb6 cdac_inverter wp=0.5u wn=0.2u
 XCPA6 topp pa6 cdac_plate64
 XCPB6 topp pb6 cdac_plate64
 XCNA6 topn na6 cdac_plate64
 XCNB6 topn nb6 cdac_plate64
 
 * Bit 5
-XDPA5 vref avss dn5 pa5 cdac_inverter
+XDPA5 vref avss dn5 pa5 cdac_inverter wp=0.25u
 XDPB5I vref avss up5 upi5 cdac_inverter
-XDPB5 vref avss upi5 pb5 cdac_inverter
-XDNA5 vref avss up5 na5 cdac_inverter
+XDPB5 vref avss upi5 pb5 cdac_inverter wp=0.25u
+XDNA5 vref avss up5 na5 cdac_inverter wp=0.25u
 XDNB5I vref avss dn5 dni5 cdac_inverter
-XDNB5 vref avss dni5 nb5 cdac_inverter
+XDNB5 vref avss dni5 nb5 cdac_inverter wp=0.25u
 XCPA5 topp pa5 cdac_plate32
 XCPB5 topp pb5 cdac_plate32
 XCNA5 topn na5 cdac_plate32
@@ -177,25 +180,26 @@ XCR3 vref avss cap_cmim w=45u l=45u
 XCR4 vref avss cap_cmim w=45u l=45u
 
 * Estimated wire loads, top plates
-XCWTP topp avss cparasitic c=15f
-XCWTN topn avss cparasitic c=15f
+* Routing grows with the side of the array, 1.37 times that of a 2.2 pF one.
+XCWTP topp avss cparasitic c=21f
+XCWTN topn avss cparasitic c=21f
 
 * Estimated wire loads, bottom plates of bits 8 to 5
-XCWPA8 pa8 avss cparasitic c=20f
-XCWPB8 pb8 avss cparasitic c=20f
-XCWNA8 na8 avss cparasitic c=20f
-XCWNB8 nb8 avss cparasitic c=20f
-XCWPA7 pa7 avss cparasitic c=10f
-XCWPB7 pb7 avss cparasitic c=10f
-XCWNA7 na7 avss cparasitic c=10f
-XCWNB7 nb7 avss cparasitic c=10f
-XCWPA6 pa6 avss cparasitic c=5f
-XCWPB6 pb6 avss cparasitic c=5f
-XCWNA6 na6 avss cparasitic c=5f
-XCWNB6 nb6 avss cparasitic c=5f
-XCWPA5 pa5 avss cparasitic c=3f
-XCWPB5 pb5 avss cparasitic c=3f
-XCWNA5 na5 avss cparasitic c=3f
-XCWNB5 nb5 avss cparasitic c=3f
+XCWPA8 pa8 avss cparasitic c=27f
+XCWPB8 pb8 avss cparasitic c=27f
+XCWNA8 na8 avss cparasitic c=27f
+XCWNB8 nb8 avss cparasitic c=27f
+XCWPA7 pa7 avss cparasitic c=14f
+XCWPB7 pb7 avss cparasitic c=14f
+XCWNA7 na7 avss cparasitic c=14f
+XCWNB7 nb7 avss cparasitic c=14f
+XCWPA6 pa6 avss cparasitic c=7f
+XCWPB6 pb6 avss cparasitic c=7f
+XCWNA6 na6 avss cparasitic c=7f
+XCWNB6 nb6 avss cparasitic c=7f
+XCWPA5 pa5 avss cparasitic c=4f
+XCWPB5 pb5 avss cparasitic c=4f
+XCWNA5 na5 avss cparasitic c=4f
+XCWNB5 nb5 avss cparasitic c=4f
 
 .ends cdac

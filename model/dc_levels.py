@@ -13,19 +13,30 @@ GAIN_LIMIT = 0.05
 OFFSET_LIMIT_LSB = 16
 
 
-def code_error(inputs, codes, per_level=2):
-    """Largest |mean code - line| over the levels, and whether the fitted line was used.
-
-    Conversions come in groups of per_level at one level. The line is fitted by least
-    squares; a line whose gain is off by more than 5% or whose offset is off by more than
-    16 LSB counts as no fit, and the ideal transfer is used in its place.
-    """
+def level_means(inputs, codes, per_level=2):
+    """Mean input and mean code of each level; conversions come in groups of per_level."""
     inputs = np.asarray(inputs, dtype=float)
     codes = np.asarray(codes, dtype=float)
     if len(inputs) != len(codes) or len(codes) < 2 * per_level or len(codes) % per_level:
         raise RecordError(f"{len(codes)} conversions do not make whole levels of {per_level}")
-    level_inputs = inputs.reshape(-1, per_level).mean(axis=1)
-    level_codes = codes.reshape(-1, per_level).mean(axis=1)
+    return inputs.reshape(-1, per_level).mean(axis=1), codes.reshape(-1, per_level).mean(axis=1)
+
+
+def gain_error(inputs, codes, per_level=2):
+    """Least-squares gain against the ideal 1/LSB, as a signed fraction."""
+    level_inputs, level_codes = level_means(inputs, codes, per_level)
+    slope, _ = np.polyfit(level_inputs, level_codes, 1)
+    return float(slope * LSB - 1)
+
+
+def code_error(inputs, codes, per_level=2):
+    """Largest |mean code - line| over the levels, and whether the fitted line was used.
+
+    The line is fitted by least squares; a line whose gain is off by more than 5% or
+    whose offset is off by more than 16 LSB counts as no fit, and the ideal transfer is
+    used in its place.
+    """
+    level_inputs, level_codes = level_means(inputs, codes, per_level)
     slope, intercept = np.polyfit(level_inputs, level_codes, 1)
     gain_error = abs(slope * LSB - 1)
     offset_error = abs(intercept - MID_CODE)
@@ -48,12 +59,17 @@ def main(argv=None):
         for number, one in enumerate(found):
             ideal = int(np.floor(one.input_v / LSB)) + 512
             print(f"conversion {number}: input {one.input_v * 1e3:9.3f} mV, code {one.code:4d}, ideal {ideal:4d}")
-        error, fitted = code_error([one.input_v for one in found], [one.code for one in found])
+        volts = [one.input_v for one in found]
+        codes = [one.code for one in found]
+        error, fitted = code_error(volts, codes)
+        gain = gain_error(volts, codes)
     except RecordError as error:
         print(f"adc_dc: {error}", file=sys.stderr)
         return 1
     print("error taken against the " + ("least-squares line" if fitted else "ideal transfer, as the line is off"))
     print(f"code_error_lsb = {error:.4f}")
+    print(f"least-squares gain {100 * gain:+.3f}% against ideal")
+    print(f"gain_error_pct = {100 * abs(gain):.4f}")
     return 0
 
 

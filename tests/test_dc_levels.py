@@ -59,6 +59,33 @@ def test_offset_beyond_limit_counts():
     assert error == pytest.approx(20, abs=1e-9)
 
 
+def test_ideal_converter_has_no_gain_error():
+    volts = inputs()
+    assert dc_levels.gain_error(volts, [ideal_code(v) for v in volts]) == pytest.approx(0, abs=2e-3)
+
+
+def test_gain_three_percent_high_is_found():
+    volts = inputs()
+    codes = [int(np.floor(1.03 * v / LSB)) + 512 for v in volts]
+    assert dc_levels.gain_error(volts, codes) == pytest.approx(0.03, abs=2e-3)
+
+
+def test_gain_six_percent_low_keeps_its_sign():
+    volts = inputs()
+    codes = [int(np.floor(0.94 * v / LSB)) + 512 for v in volts]
+    assert dc_levels.gain_error(volts, codes) == pytest.approx(-0.06, abs=2e-3)
+
+
+def test_main_prints_the_gain_error(tmp_path, capsys):
+    volts = inputs()
+    codes = [int(np.floor(1.02 * v / LSB)) + 512 for v in volts]
+    path = write_record(tmp_path / "codes.txt", volts, codes)
+    assert dc_levels.main([str(path)]) == 0
+    printed = capsys.readouterr().out
+    value = float(printed.split("gain_error_pct = ")[1].split()[0])
+    assert value == pytest.approx(2.0, abs=0.2)
+
+
 def test_record_round_trip(tmp_path):
     volts = inputs()
     codes = [ideal_code(v) for v in volts]
