@@ -33,8 +33,10 @@ XM1 drn inp common common sg13_lv_pmos w=24u l=0.3u ng=4
 XM2 drp inn common common sg13_lv_pmos w=24u l=0.3u ng=4
 
 * cascodes with grounded gates hide the pair's drain capacitance from the outputs
-XMc1 outn avss drn common sg13_lv_pmos w=1u l=0.3u ng=1
-XMc2 outp avss drp common sg13_lv_pmos w=1u l=0.3u ng=1
+* They are wide so that they stay out of triode at the LN current at ff_hot, where a
+* 1 um cascode lost about 6% of the LN gain to its own output resistance.
+XMc1 outn avss drn common sg13_lv_pmos w=4u l=0.3u ng=2
+XMc2 outp avss drp common sg13_lv_pmos w=4u l=0.3u ng=2
 
 * keep-alive
 * A trickle into each pair drain keeps the idle cascode's source from collapsing after
@@ -45,23 +47,27 @@ XMka drn vbp keep avdd sg13_lv_pmos w=1u l=8u ng=1
 XMkb drp vbp keep avdd sg13_lv_pmos w=1u l=8u ng=1
 
 * low-power loads
-XRp outp avss avss rhigh w=1.1u l=152u
-XRn outn avss avss rhigh w=1.1u l=152u
+* The kit puts half of an rhigh's substrate capacitance on each terminal, which made the
+* load itself the largest capacitance on the outputs. Narrower loads are faster but
+* match worse, and their mismatch is the main term of the mode shift, so 0.95 um is a
+* compromise between the LP time constant and the mode shift.
+XRp outp avss avss rhigh w=0.95u l=129.6u
+XRn outn avss avss rhigh w=0.95u l=129.6u
 
 * low-noise load sections
 * The switches sit at the output end so that the idle section leaves no RC stub on the
-* outputs in low-power mode. The load in low-noise mode is about 15% above a third of
+* outputs in low-power mode. The load in low-noise mode is about 8% above a third of
 * the low-power load, which makes up the gain that the pair loses to moderate inversion.
 * The keep-alive current, which does not scale with the mode, takes back part of the
 * common-mode rise that this causes.
 XMlrp outp ln_on lnrp avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMlrn outn ln_on lnrn avss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XRlp lnrp avss avss rhigh w=3u l=257u
-XRln lnrn avss avss rhigh w=3u l=257u
+XRlp lnrp avss avss rhigh w=3u l=245.7u
+XRln lnrn avss avss rhigh w=3u l=245.7u
 
 * low-noise load capacitors
-XClp outp lncp cap_cmim w=5.3u l=5.3u
-XCln outn lncn cap_cmim w=5.3u l=5.3u
+XClp outp lncp cap_cmim w=6.2u l=6.2u
+XCln outn lncn cap_cmim w=6.2u l=6.2u
 XMlcp lncp ln_on avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMlcn lncn ln_on avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
