@@ -5,8 +5,9 @@ BUILD := build
 RTL := rtl/sar_ctrl_cosim.sv rtl/sar_ctrl.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%.toml,$(CONFIGS))
+PYTHON_EXE ?= python3
 
-.PHONY: all rtl demo test pytest signoff clean
+.PHONY: all rtl layout demo test pytest signoff crossings clean
 
 all: rtl
 
@@ -17,6 +18,11 @@ $(BUILD)/rtl/sar_ctrl.vvp: $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
+# draw the comparator core from its netlists
+layout:
+	@mkdir -p $(BUILD)/layout
+	$(PYTHON_EXE) layout/comparator.py
+
 demo: rtl
 	@echo "Converting eight DC levels, each a quarter LSB either side, at the typical corner"
 	@mkdir -p $(BUILD)
@@ -26,7 +32,7 @@ demo: rtl
 pytest:
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@set -o pipefail; status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -36,6 +42,20 @@ signoff: rtl
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 test: rtl pytest signoff
+
+# Each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := ss_hot ff_hot_low ss_cold_bcs ff_hot_wcs
+CROSSING_BENCHES := bias cmp_noise cmp_delay sampler sampler_thd cdac_steps power
+
+crossings: rtl layout
+	@mkdir -p $(BUILD)/crossings
+	@for corner in $(CROSSINGS); do \
+		echo "== crossing $$corner"; \
+		signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+			--out $(BUILD)/crossings/$$corner > $(BUILD)/crossings/$$corner.log 2>&1; \
+		grep '^row ' $(BUILD)/crossings/$$corner.log; \
+	done
+	python3 benches/crossings_report.py $(addsuffix .log,$(addprefix $(BUILD)/crossings/,$(CROSSINGS))) --output doc/crossings_table.rst
 
 clean:
 	rm -rf $(BUILD)

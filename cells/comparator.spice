@@ -5,9 +5,4 @@
 xpre avdd avss vbp inp inn outp outn en ln rst preamp
 xlat avdd avss clk cmp_en outp outn dec latch
 
-* estimated wire loads
-XCwp outp avss cparasitic c=2f
-XCwn outn avss cparasitic c=2f
-XCwb vbp avss cparasitic c=5f
-
 .ends comparator

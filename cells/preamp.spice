@@ -40,11 +40,13 @@ XMc2 outp avss drp common sg13_lv_pmos w=4u l=0.3u ng=2
 
 * keep-alive
 * A trickle into each pair drain keeps the idle cascode's source from collapsing after
-* a large decision, which otherwise leaves D2 with memory of D1 at ss_cold. The devices
-* are long for matching and no larger, since their gates load vbp at start-up.
+* a large decision, which otherwise leaves D2 with memory of D1 at ss_cold. It is sized
+* for the drawn core, whose wiring adds about 20 fF to each pair drain: at 1u/8u a 1 mV
+* D2 after a -450 mV D1 came out wrong at ss_cold. The devices are long for matching and
+* stay near the first cut's gate area, since their gates load vbp at start-up.
 XMks keep en_b avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMka drn vbp keep avdd sg13_lv_pmos w=1u l=8u ng=1
-XMkb drp vbp keep avdd sg13_lv_pmos w=1u l=8u ng=1
+XMka drn vbp keep avdd sg13_lv_pmos w=1.5u l=6u ng=1
+XMkb drp vbp keep avdd sg13_lv_pmos w=1.5u l=6u ng=1
 
 * low-power loads
 * The kit puts half of an rhigh's substrate capacitance on each terminal, which made the

@@ -115,3 +115,98 @@ A second reading of the plan found three cases. Each is entered here with its st
      - serious
      - Budgeted at 0.25 LSB of droop at ff_hot. The sampler is a T-switch whose middle node is held at the input common mode during hold, and it still droops 2.4 LSB with a plate at 0 V, because the plate-side NMOS leaks about 1.4 nA/um at zero gate voltage. A raised hold common mode or a negative gate drive is a plan change that needs its own review. The model must apply the measured droop at each decision.
      - sampler bench prints droop_lsb, held by the project row hold_droop, which is unmet and listed in signoff/pending with the model part.
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole converter was read as netlists and waveforms, run on a clean clone and measured outside CI with the sampler alone and with DC levels that no bench had used. The changed plan was then read again by a reviewer who had no part in it, working cases through the changed parts with single-device operating points, one timing run of the first-cut sampler and a Monte Carlo of cap_cmim mismatch. Findings F1 to F7 come from the first reading and F8 to F16 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The plain transmission gates distort while tracking. With a -0.5 dBFS, 496 kHz sine from 500 ohm sources into 2.2 pF, the held difference had a THD of -52.6 dB at ss_cold (-72.4 dB at tt), against about -60 dB that the 57 dB SNDR row leaves for distortion. Widening the gates five times would put over 8% of parasitic on the plates.
+     - serious
+     - Each side is a transmission gate whose NMOS gate is bootstrapped to a constant gate-source voltage near avdd, with a cascoded discharge path. Tracking distortion is held to -66 dB at every corner.
+     - sampler_thd bench, project row sampler_distortion at every corner.
+   * - F2
+     - The full-scale range is short. The plates carried 4.6 to 5.1% of parasitic, so adc_dc at ff_hot rejected its fitted line (gain 5.13% high) and conversion failed at 23.5 LSB, and a level of -0.870 V converted to code 0 at tt.
+     - serious
+     - The plate parasitic is held to 3% of a side's array at every corner, which sizes the array. adc_dc prints the least-squares gain error.
+     - adc_dc prints gain_error_pct, held by the project row gain_error at every corner. Row conversion at every corner.
+   * - F3
+     - The plain gates' channel charge follows the input, so at +0.301 V the held difference jumped by 1.2 mV (0.7 LSB) at the sampling edge at tt.
+     - minor
+     - The bootstrapped NMOS has a nearly input-independent channel charge. The model takes the sampled value against input from the assembled front end.
+     - Rows conversion, model_agreement_mean and model_agreement_max (the model is not built yet).
+   * - F4
+     - The offset bisection searched only +-16 mV, so a sample with a large offset gave no figure instead of a value.
+     - minor
+     - The search covers at least +-48 mV.
+     - cmp_offset.
+   * - F5
+     - adc_dc took 9.4 CPU-minutes and a cmp_offset sample 100 s, against ceilings of 5 minutes and 1 minute, and CI already took 11 minutes before the layout and the model.
+     - minor
+     - Ceilings kept. CI stays within 20 minutes once the layout lands.
+     - .ci/run prints its duration. Runs over their ceilings are listed in signoff/pending.
+   * - F6
+     - The hold droop bench holds a plate at 0 V for 750 ns, while in a conversion the plate leaves its sampled level at the first DAC move 71 ns later, so the bench overstates droop about ten times.
+     - minor
+     - hold_droop is kept as it is. The sampler bench also prints the droop up to the first DAC move with the plates moving as in a conversion, for the model.
+     - Project row hold_droop. The sampler bench's droop to the first DAC move.
+   * - F7
+     - The common-mode sense resistors of the sampler load the 500 ohm source, a 0.1% gain loss and a DC input current.
+     - minor
+     - The bootstrapped sampler has no common-mode resistors.
+     - sampler netlist.
+   * - F8
+     - The first sample after power-up or a long sleep had no charged bootstrap, because the logic held sample high through power-down. In the wake bench at ss_cold the first code came out about 165 LSB high, and the next valid code arrived 2.07 us after the release.
+     - serious
+     - In power-down the sampler holds (sample low), so the bootstrap capacitors charge from power-up and stay charged. The first conversion after a release tracks in c1 alone.
+     - Row wake_up at every corner, from power-up with pd high. sleep bench with sample low. Logic testbench.
+   * - F9
+     - The 2.5% plate-parasitic budget could not close, because the estimated wires alone are 40 fF, the sampler's plate side 20 to 25 fF and the input pair about 28 fF.
+     - serious
+     - Cp is written as a sum and held to 3% of a side at every corner. The array grows accordingly.
+     - Project row gain_error at every corner. cdac_steps prints plate_parasitic_pct.
+   * - F10
+     - The on-resistance rows came from a DC sweep, in which a bootstrap capacitor holds no charge, so a working design would read 2.8 kohm at ss_cold.
+     - serious
+     - On-resistance is measured in transient at about ten input levels, each in a real track window after a hold.
+     - Project rows sampler_on_resistance and sampler_flatness.
+   * - F11
+     - hold_droop and on-resistance cannot both be met by one NMOS on the substrate. The plate-side NMOS at zero gate voltage leaks 0.92 nA/um at ff_hot, while 200 ohm at 0 V needs at least 4.8 um.
+     - minor
+     - hold_droop is kept unchanged and listed with its analysis while it stays out of reach. The droop up to the first DAC move goes to the model.
+     - Project row hold_droop.
+   * - F12
+     - A 1% row on bit steps over 10 mismatch samples fails about 92% of seed sets, although the worst step in LSB has only 0.067 LSB sigma.
+     - minor
+     - The 1% row stays at the corners without mismatch. Mismatch samples are judged in LSB.
+     - Project rows dac_ratio (corners) and dac_mismatch (10 samples at tt, 0.5 LSB).
+   * - F13
+     - Two budgets were given for sampling nonlinearity (200 uV in the noise sum, 300 uV for the sampler).
+     - minor
+     - One figure, 300 uV. The noise sum becomes 674 uV and 59.0 dB.
+     - Noise budget of the plan.
+   * - F14
+     - A T whose outer gate stays plain ranges over 157 ohm at ss_cold on its own.
+     - minor
+     - The T is gone. Each side is one bootstrapped gate.
+     - Project rows sampler_on_resistance and sampler_flatness.
+   * - F15
+     - The crossings left out ss at 1.08 V and 85 C, where the bootstrapped NMOS is weakest (6 to 9% more resistance than ss_cold).
+     - minor
+     - Added to the crossings.
+     - make crossings, doc/crossings.rst.
+   * - F16
+     - A distortion record of 32 phases with real 1 us periods takes 100 to 150 CPU-seconds, over the 1-minute ceiling.
+     - minor
+     - 143 ns tracks with holds of about 60 ns at about 460 kHz.
+     - sampler_thd bench time.

@@ -142,3 +142,156 @@ Converter gain over 5% at ff_hot
 --------------------------------
 
 adc_dc at ff_hot gave a least-squares gain 5.13% high (4.62% at tt), so the row takes the error against the ideal transfer and reads 23.5 LSB. The top plates carry about 5% of parasitic from the sampler's plate-side switches, the comparator's input pair and the estimated wires, and at ff_hot the array's capacitors are 10% low while the junctions are not. This is open in signoff/pending until the plate-side parasitic is cut.
+
+Plain sampling gates replaced by bootstrapped gates
+---------------------------------------------------
+
+The plain transmission gates read 1474 ohm and 1390 ohm of range at ss_cold and distorted a near-Nyquist sine to -52.6 dB, because at 1.08 V and 0 C the NMOS and PMOS thresholds nearly add up to the supply. Each side is now one transmission gate whose NMOS gate is bootstrapped by a 440 fF capacitor, and the T with its common-mode resistors is gone. It reads 135 ohm with 31 ohm of range and -81.4 dB at ss_cold (sampler and sampler_thd benches, schematic).
+
+Distortion from a slow gate discharge
+-------------------------------------
+
+The first bootstrapped cell, with a 1 um cascode over a 1 um discharge device, gave -71.5 dB at ss_cold, and 3 um over 0.5 um (to limit the cascode's drain-source voltage) gave -68.6 dB. A slow gate fall lets the input set the NMOS turn-off instant through the body effect. An 8 um cascode over a 4 um discharge device gives -82.8 dB.
+
+Cascode overstress at the sampling edge
+---------------------------------------
+
+With equal 1 um devices the discharge cascode saw 1.68 V from drain to source at ff_hot for under 0.1 ns. The wider pair brings it to 1.48 V for 39 ps in all over the bench. Some excursion remains, because the bootstrap capacitor drains through its top switch until its top plate falls below avdd plus a threshold.
+
+Bootstrap charge lost where track and track_b overlapped
+--------------------------------------------------------
+
+The discharge path fought the capacitor's top switch at the start of track. At ff_hot the gate-source voltage was 1.211 V, the capacitor's bottom plate went to -0.24 V and its steering PMOS saw 1.54 to 1.57 V for about 1 ns. track and track_b now come from a cross-coupled NOR pair that cannot overlap, and the bottom plate is released about 1 ns late, which gives 1.235 V, -0.13 V and 1.40 V for 72 ps.
+
+Distortion bench over its CPU ceiling
+-------------------------------------
+
+With a 0.5 ns maximum step the 32-phase distortion record took 55 to 60 CPU-seconds at ss_cold. A 2 ns maximum step gives 31 to 36 s with the same figure (-81.39 against -81.36 dB).
+
+First sample after power-up
+---------------------------
+
+The logic held the sampler in track through power-down, so the bootstrap capacitors were empty at the first sampling edge after power-up or a long sleep. The logic now holds the sampler in power-down and through the first c0 after a release, so the capacitors charge from power-up. wake reads 1.0675 us at ss_cold and at ff_hot.
+
+Hold droop of the bootstrapped sampler
+--------------------------------------
+
+The plate-side NMOS leaks about 2 nA/um at ff_hot with its gate at avss whenever the plate or its input sits at 0 V. The 0.25 LSB limit allows about 2.2 nA over 750 ns on the plate, about 1.1 um of NMOS, which would read about 1 kohm at ss_cold. A clamp shields only a plate held above it, so a plate held at 0 V always sees a gate-source voltage of zero. The attempts, each with the sampler bench at ff_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - droop_lsb
+     - Other figures
+   * - NMOS 8 um, PMOS 4 um (kept)
+     - 1.76
+     - 90 ohm at ff_hot, 135 ohm at ss_cold
+   * - NMOS 4 um, PMOS 8 um
+     - 0.72
+     - 180 ohm with 58 ohm of range already at ff_hot
+   * - two 16 um NMOS in series on one bootstrapped gate
+     - 1.00
+     - 124 ohm and 22.5 ohm of range at ss_cold, 12.9 fF on the plate, droop to the first DAC move 0.167 LSB against 0.152
+   * - the same stack with its middle clamped to the input common mode
+     - 2.12
+     - 9 uV on a plate held at 0.45 V, 3.7 mV on a plate held at 0 V
+
+In a conversion the plate leaves the rail at the first DAC move, and the droop up to then is 0.145 LSB at ff_hot, which the sampler bench prints as droop_first_move_lsb for the model. Meeting the 750 ns row needs a gate below avss in hold or a raised hold common mode. That is a change of the plan, and the first puts more than avdd across the oxide at ss_cold.
+
+LN gain short at ff_hot
+-----------------------
+
+gain_match read 5.35% at ff_hot. The 1 um cascodes ran near triode at the LN current of 6.4 uA, and their output resistance fell to 0.82 Mohm, which cost 5.8% of the LN gain at ff_hot against 0.4% at ss_cold. The pair's gm/I also fell 13% from LP to LN at ff_hot. The gain change from LP to LN, with the cmp_noise bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - ss_cold
+     - tt
+     - ff_hot
+   * - first cut
+     - +5.02%
+     - +1.55%
+     - -5.35%
+   * - 2 um cascodes
+     - +5.54%
+     - +2.39%
+     - -2.21%
+   * - 4 um cascodes, two fingers
+     - +5.90%
+     - +2.92%
+     - -1.00%
+   * - 4 um cascodes with the LN section re-centred (kept)
+     - +2.99%
+     - +0.10%
+     - -3.46%
+
+The LN load is now about 8% above a third of the LP load instead of 15%, which also brought cm_match from 23.1 mV to 14.1 mV at ff_hot.
+
+LP time constant set by the load resistor
+-----------------------------------------
+
+The kit places half of an rhigh's substrate capacitance on each terminal, so the 152 um by 1.1 um load put about 11 fF on each preamplifier output. With an ideal resistor in its place the LP time constant at ss_cold fell from 4.8 ns to 2.1 ns. Narrower loads are faster but match worse, and their mismatch is the main term of the mode shift:
+
+.. list-table::
+   :header-rows: 1
+
+   * - LP load
+     - tau_lp_ns at ss_cold
+     - mode shift sigma of the preamplifier alone
+   * - 1.1 um by 152 um
+     - 4.83
+     - 0.147 mV
+   * - 0.95 um by 129.6 um (kept)
+     - 4.16
+     - 0.168 mV
+   * - 0.8 um by 107.3 um
+     - 3.57
+     - 0.200 mV
+
+The shift sigma was taken from an operating-point run over 30 seeds, not from cmp_offset. Tails of 3 um with two thirds of the loads reached 2.3 ns but gave a gain of 4.98 at ss_cold, a gain change of 6.3% and 207 uV of LN noise at ff_hot.
+
+LN noise rose with the narrower loads
+-------------------------------------
+
+The loads' own capacitance was part of the LN band limit, so the 0.8 um loads with the old 5.3 um LN capacitors raised ln_uv at ff_hot from 184 uV to 195.5 uV. LN capacitors of 6.2 um bring it to 180.9 uV on the schematic.
+
+Offset search never ended
+-------------------------
+
+In the first version of the new threshold search, a comparison written with a less-than sign inside ngspice's let was read as input redirection, so the loop ran 115 times. Comparisons in let and if now use lt, gt, le and ge.
+
+Offset search over its CPU ceiling
+----------------------------------
+
+The bisection over +-16 mV took 100 to 105 s a sample in CI. The search now starts from the preamplifier's output difference at 0 V, steps outward to a decision on each side within +-48 mV and bisects to 20 uV, in 7 to 12 transients of about 5 CPU-seconds. A sample takes 47 to 58 CPU-seconds when the machine is quiet. Attempts that saved nothing: a looser charge tolerance (chgtol=1e-14 gave a wrong LP decision 10 uV from the threshold, and 1e-15 or 3e-16, trtol=40 and maxord=3 were no faster), other step schedules replayed on the 30 thresholds (8.9 to 10.2 runs), reading the threshold from the latch's early regeneration (its zero lies 0.03 to 0.15 mV from the real threshold) and a search that shares the latch offset between modes (9.4 runs).
+
+Top plate loaded by a nonlinear comparator input
+------------------------------------------------
+
+With the real comparator in place of a fixed capacitor on the top plates, the array bench's common-mode move for the bit 8 step rose from 0.02 mV to 1.07 mV at tt, over the 1 mV row. The move grows with the square of the step (0.52 mV for bit 7, 0.21 mV for bit 6) and falls to 0.09 mV with the preamplifier off, so it comes from the input pair. When one gate moves down and the other up by 220 mV, the pair steers its whole tail current to one side and its common source follows, so the two gates draw unequal charge. The same nonlinearity shows as bit steps up to 0.24% off their binary share without mismatch, and as a gain that falls with the step size.
+
+Whole-converter bench over its CPU ceiling
+------------------------------------------
+
+adc_dc takes 7.0 minutes of CPU at tt and 7.7 at ss_cold against the plan's 5 minutes. Of 81 s for three conversions, 72 s is device evaluation over 16,100 time points, a quarter of them rejected. Three changes were timed on those three conversions and then checked on all sixteen codes at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - CPU, three conversions
+     - Codes against the reference run
+   * - reltol=1e-3
+     - 49 s
+     - three of sixteen codes moved by one
+   * - itl4=40
+     - 66 s, with the same time points
+     - not run
+   * - chgtol=1e-13 (abstol=1e-10 with it)
+     - 39 s, 219 s for all sixteen
+     - one code moved by one
+
+The decks keep the project's options, because a looser voltage or charge tolerance moves codes by a quarter LSB or more, and a looser charge tolerance let the latch decide wrongly near its threshold in the comparator benches. The bench stays listed in signoff/pending.

@@ -35,5 +35,6 @@ alogic_out
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid] logic_out
 
 * converter
+.include $ROOT/cells/sar_adc.spice
 xadc avdd avss vref vinp vinn clk sample bias_en en ln rst cmp_en
 + up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dec sar_adc
