@@ -46,12 +46,13 @@ test: rtl pytest signoff
 # Each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_hot ff_hot_low ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := bias cmp_noise cmp_delay sampler sampler_thd cdac_steps power
+CROSSING_JOBS ?= 2
 
 crossings: rtl layout
 	@mkdir -p $(BUILD)/crossings
 	@for corner in $(CROSSINGS); do \
 		echo "== crossing $$corner"; \
-		signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+		signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(CROSSING_JOBS) \
 			--out $(BUILD)/crossings/$$corner > $(BUILD)/crossings/$$corner.log 2>&1; \
 		grep '^row ' $(BUILD)/crossings/$$corner.log; \
 	done

@@ -5,8 +5,10 @@ import re
 import sys
 from pathlib import Path
 
-ROW = re.compile(r"^row (?P<name>\w+), (?P<status>met|missed) on the (?P<netlist>schematic|extracted[\w ]*): "
+# signoff names the netlist only where a deck still holds a schematic block
+ROW = re.compile(r"^row (?P<name>\w+), (?P<status>met|missed)(?: on the (?P<netlist>schematic))?: "
                  r"(?P<value>\S+) (?P<unit>[^(]*?)\s*\((?P<limit>[^)]*)\) at (?P<corner>\w+)")
+UNMEASURED = re.compile(r"^row (?P<name>\w+), not measured: (?P<reason>.+)$")
 
 
 class ReportError(Exception):
@@ -24,14 +26,19 @@ def read_log(path):
             continue
         found = ROW.match(line)
         if not found:
-            raise ReportError(f"{path}: unreadable row line {line!r}")
-        rows[found["name"]] = (found["status"], found["netlist"], found["value"], found["unit"].strip(), found["limit"])
+            unmeasured = UNMEASURED.match(line)
+            if not unmeasured:
+                raise ReportError(f"{path}: unreadable row line {line!r}")
+            rows[unmeasured["name"]] = ("not measured", "see the log", "none", "", "")
+            continue
+        netlist = found["netlist"] or "drawn blocks extracted"
+        rows[found["name"]] = (found["status"], netlist, found["value"], found["unit"].strip(), found["limit"])
         corners.add(found["corner"])
     if not rows:
         raise ReportError(f"{path} holds no row verdicts")
-    if len(corners) != 1:
+    if len(corners) > 1:
         raise ReportError(f"{path} holds rows of {len(corners)} corners, not one")
-    return corners.pop(), rows
+    return (corners.pop() if corners else path.stem), rows
 
 
 def table(logs):
@@ -52,7 +59,8 @@ def table(logs):
     ]
     lines += [f"     - {corner}" for corner, _ in crossings]
     for name in names:
-        status, netlist, value, unit, limit = crossings[0][1][name]
+        measured = [rows[name] for _, rows in crossings if rows[name][0] != "not measured"]
+        _, _, _, unit, limit = measured[0] if measured else ("", "", "", "", "not measured anywhere")
         lines += [f"   * - {name}", f"     - {limit} {unit}".rstrip()]
         for _, rows in crossings:
             status, netlist, value, unit, _ = rows[name]

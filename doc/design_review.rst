@@ -49,7 +49,7 @@ First review
      - Ceilings of 10 minutes a whole-circuit run and 2 minutes a model sample, with the model fault's 30 samples, give 250 to 300 CPU-minutes.
      - minor
      - Ceilings of 5, 10 and 1 minutes, both bisections in one run, the model fault counted.
-     - .ci/run prints its duration. adc_dc (9.4 CPU-minutes at tt) and a cmp_offset sample (100 to 105 s) are over their ceilings and listed in signoff/pending.
+     - .ci/run prints its duration. adc_dc (7.0 to 7.7 CPU-minutes a corner) and a cmp_offset sample (47 to 58 CPU-seconds on a quiet machine) are listed in signoff/pending.
    * - R8
      - The tail switch kicks vbp on every en and ln edge, which a bench with idle tails never sees.
      - minor
@@ -68,7 +68,7 @@ First review
    * - R11
      - A 1.14 um square cap_cmim is under the 1.30 um2 minimum, and one cap_cmim may not exceed 5625 um2.
      - minor
-     - 1.15 um half-unit. Decoupling split into four 45 um squares.
+     - 1.15 um half-unit, since grown to 1.6 um for the range (F2, F9). Decoupling split into four 45 um squares.
      - cdac netlist. DRC once the array is drawn.
    * - R12
      - The latch's clock inverter toggles from avdd in power-down (about 0.2 uA).
@@ -104,7 +104,7 @@ A second reading of the plan found three cases. Each is entered here with its st
      - Preamplifier memory between LP decisions. With gain 5 and an 8 ns time constant at ss_cold, D1 overdrives the outputs to about 300 mV, and 33 ns later 5 mV remain (0.56 LSB at the input), which moves the code edges at 767/768 and 256 in opposite directions. The model sees only static offset.
      - serious
      - The LP time constant is held to 5 ns at every corner by a project row. It is 5.04 ns at ss_cold, and a scratch waveform of the delay bench showed about 0.44 mV (0.25 LSB) left at the input at the D2 strobe after a -449 mV D1, with D2 still correct at 1 mV. The model must take its LP thresholds from a transient in which the previous decision overdrives the preamplifier.
-     - cmp_noise prints tau_lp_ns, held by the project row preamp_settling, which is unmet at ss_cold and listed in signoff/pending with the model part.
+     - cmp_noise prints tau_lp_ns, held by the project row preamp_settling. It is 6.23 ns at ss_cold on the extracted core and listed in signoff/pending with the model part. cmp_delay checks a 1 mV decision after a -450 mV one at every corner.
    * - S2
      - The .noise estimate leaves out the StrongARM's own noise, because at a DC point the latch is either reset or regenerated. A small latch adds about 140 uV referred to the input.
      - serious
@@ -113,8 +113,8 @@ A second reading of the plan found three cases. Each is entered here with its st
    * - S3
      - Sampler leakage during the 750 ns hold. A wide switch at ff_hot leaks toward an input side that has moved near a rail, about 1 LSB with a near-Nyquist sine, which neither the budget nor the model holds.
      - serious
-     - Budgeted at 0.25 LSB of droop at ff_hot. The sampler is a T-switch whose middle node is held at the input common mode during hold, and it still droops 2.4 LSB with a plate at 0 V, because the plate-side NMOS leaks about 1.4 nA/um at zero gate voltage. A raised hold common mode or a negative gate drive is a plan change that needs its own review. The model must apply the measured droop at each decision.
-     - sampler bench prints droop_lsb, held by the project row hold_droop, which is unmet and listed in signoff/pending with the model part.
+     - Budgeted at 0.25 LSB of droop at ff_hot. The bootstrapped sampler droops 1.76 LSB over 750 ns with a plate at 0 V, because its plate-side NMOS leaks about 2 nA/um at zero gate voltage, and 0.145 LSB up to the first DAC move of a conversion. A raised hold common mode or a gate below avss in hold is a plan change that needs its own review. The model must apply the measured droop at each decision.
+     - sampler bench prints droop_lsb, held by the project row hold_droop, which is unmet and listed in signoff/pending, and droop_first_move_lsb for the model.
 
 Review of the first cut
 -----------------------

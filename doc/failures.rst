@@ -295,3 +295,67 @@ adc_dc takes 7.0 minutes of CPU at tt and 7.7 at ss_cold against the plan's 5 mi
      - one code moved by one
 
 The decks keep the project's options, because a looser voltage or charge tolerance moves codes by a quarter LSB or more, and a looser charge tolerance let the latch decide wrongly near its threshold in the comparator benches. The bench stays listed in signoff/pending.
+
+Drawn core: grid, latch-up and well faults
+------------------------------------------
+
+The first drawing of the comparator core had 195 Metal2 width errors and about 30 via enclosure errors, because placement offsets half a cell off the 5 nm grid gave 0.195 um pads. Every offset and pin is now snapped to the grid. Taps only at the ends of device runs gave 26 to 29 LU.a and up to 11 LU.b errors, so an ntap1 or ptap1 now stands at least every 14 um. A well wider than 3 um grows its own nBuLay, and a tap's nBuLay poked out of it (NBL.a), so the well is kept 1 um around each tap's nBuLay. A 9 um gap left by a mirrored slot split one well run into islands without a tap, and LVS found eight PMOS bodies open. Each run now has one NWell.
+
+Drawn core: wiring far above the estimate
+-----------------------------------------
+
+The schematic carried 2 fF of estimated wire on each preamplifier output and 5 fF on vbp. The first drawing, with every pair mirrored about one axis and all nets in one channel, put 50 to 74 fF on the latch and strobe nets and 29 fF on the outputs, and comparator_delay read 32.2 ns at ss_cold against 25 ns. Routing the cross-quad in a channel of its own and placing every device on the outputs in one row gave 28.0 ns, and routing the latch core in its own channel between the loads gave 21.2 ns. Removing the extracted capacitors of one net group at a time ranked the causes at the strobe: the pair drains, then the outputs, the LN nodes and the common source.
+
+Drawn core: systematic offset and mode shift
+--------------------------------------------
+
+Simulated on that extraction without mismatch, the core showed a mode shift of 3.0 to 3.9 mV against 0.9 mV and an offset of -2.1 mV in LN and about -6 mV in LP. Switching nets coupled to one output only (outn to the latch's strobe_b 1.5 fF and to the preamplifier's rst_on 1.7 fF), because the devices on the axis had a gate contact at one end, nets left the latch block at one end, and the outputs ran in the main channel. A control edge that reaches one output only is a differential kick at the strobe, and its input-referred size changes with the mode. The core was redrawn with every device on the outputs in one output stage wired in its own channel, the LN loads as a mirrored pair, two gate contacts on each axis device and nets leaving a block at both ends. That version gave an offset of +0.9 to +1.3 mV and a shift of -0.3 to -0.6 mV, because strobe_b still coupled 1.96 fF to outb against 0.87 fF to outa. With strobe_b on the track between outa and outb, the offset is -0.03 to -0.28 mV and the shift 0.008 to 0.033 mV at the three corners (cmp_offset on the extracted core, no mismatch).
+
+Wrong D2 decision on the drawn core at ss_cold
+----------------------------------------------
+
+On the symmetric core the 1 mV LP decision after a -450 mV one came out wrong at ss_cold, and cmp_delay printed no delay. The first drawing had passed only because its -6 mV LP offset helped that decision. The pair drains carry about 20 fF of wiring on the drawn core, and after the large decision the idle cascode's source recovered too slowly through the 1 um by 8 um keep-alive devices. A schematic with 20 fF on each drain and 7.5 fF on each output reproduced the wrong decision, and without the drain load it decided correctly. Keep-alive devices of 1.5 um by 6 um, about twice the current for about the same gate area, decide it correctly in 22.1 ns on the extracted core. They also take back most of the LN common-mode rise, so cm_match falls from 14.1 mV to 2.6 mV at ff_hot.
+
+Preamplifier time constant on the drawn core
+--------------------------------------------
+
+preamp_settling reads 6.23 ns at ss_cold on the extracted core against 5 ns (4.16 ns on the schematic). Each fF on an output adds about 0.27 ns there, so the outputs would have to carry about 3 fF of wiring. The attempts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Wiring on each output
+     - tau_lp_ns at ss_cold
+   * - output stage holding every device on the outputs, wired in its own channel
+     - 7.46 fF
+     - 6.41 (extracted)
+   * - LP loads in two 65 um segments instead of four 32 um ones
+     - 7.46 fF against 7.71 fF
+     - about 6.4 (extracted)
+   * - LN switches beside the reset switch and wider wire pitch (kept)
+     - 7.47 fF
+     - 6.23 (extracted)
+   * - tail units 1.25 times wider, loads 0.8 times as long
+     - 7.5 fF and 20 fF on the drains, estimated on the schematic
+     - 5.16, with the LP gain down to 5.08
+   * - tail units 1.375 times wider, loads 0.77 times as long
+     - the same estimate
+     - 4.90, but gain_match 5.65% at ff_hot and bias_startup 107 ns at ss_cold
+
+The 24.5 um output track is only about 2 fF. The rest lies in the devices on the outputs (cascode drain to source 1.0 fF, capacitor lead to its bottom plate 0.77 fF, latch pair 0.7 fF, switches 0.7 fF) and in the LN capacitor's bottom node, which adds through the capacitor in LP, so about 6 fF is the floor with these devices. A faster LP stage needs more current at the same gain without moving the pair out of weak inversion at ff_hot, which means a flatter bias current over the corners.
+
+Bias drawn
+----------
+
+The first drawing of the bias overlapped the wider contact heads that the kit draws on a 0.15 um finger (pSD.i, Cnt.f, Gat.d) and left a 20 nm Metal1 gap, and LVS saw a broken device. The gate strap now clears the heads. With the devices alternating sides, the start-up sense node carried 13.9 fF and bias_startup read 120.7 ns at ss_cold against 120 ns. Grouping the start-up branch next to the axis brought the node to 4.7 fF and the start-up to 89.3 ns on the extracted bias.
+
+Array sized above the plan's 3 pF
+---------------------------------
+
+The plan sized the array at about 3 pF a side from a top-plate parasitic of about 90 fF, with 30 fF for the comparator's input. An AC run of the assembled front end in hold measured the comparator's input at 51 fF at tt and 59 fF at ff_hot, because the 24 um by 0.3 um input pair in weak inversion shows most of its oxide capacitance at its gates. With the sampler and the wires the plate carries about 113 fF at ff_hot, which is 3.3% of a 3 pF array at bcs. The half-unit square is 1.6 um instead (4.2 pF a side), and the top-plate wire estimate inside the array grows with its side from 15 fF to 21 fF. adc_dc reads a gain error of 2.05 to 2.40% over the corners with the extracted core.
+
+Comparator delay and the logic's input budget
+---------------------------------------------
+
+The flow's constraints gave dec 20 ns after the falling clock edge, while the drawn core decides in 22.1 ns at ss_cold. The constraint now takes the comparator_delay row's 25 ns, and the flow's setup slack stays at 3.59 ns, because the worst path does not start at dec.

@@ -18,8 +18,9 @@ set_timing_derate -late 1.05
 
 # Comparator decision
 # The latch fires on the falling edge and holds dec in its SR stage, so dec is
-# timed from that edge and may take up to 20 ns to resolve at small overdrive.
-set_input_delay -clock clk -clock_fall -max 20.0 [get_ports dec]
+# timed from that edge and may take up to 25 ns to resolve at 1 mV, the limit of
+# the comparator_delay row (22.1 ns at ss_cold on the drawn core).
+set_input_delay -clock clk -clock_fall -max 25.0 [get_ports dec]
 set_input_delay -clock clk -clock_fall -min 0.0 [get_ports dec]
 
 # Analog controls and result

@@ -433,7 +433,9 @@ def shorter(layout, rows, devices):
 
 def build_bias(layout, devices):
     named = {device["name"]: device for device in devices}
-    rows = {row: [[device_item(layout, named.pop(name)) for name in side] for side in sides] for row, sides in BIAS.items()}
+    # A floorplan device that the netlist lacks leaves no gap
+    rows = {row: [[device_item(layout, named.pop(name)) for name in side if name in named] for side in sides]
+            for row, sides in BIAS.items()}
     shorter(layout, rows, list(named.values()))
     end_taps(layout, rows)
     return rows, {"top": None, "bottom": None}

@@ -19,6 +19,11 @@ LINES = {
     ],
 }
 
+EXTRACTED = {
+    "ss_hot": ["row comparator_delay, missed: 26.71 ns (at most 25) at ss_hot"],
+    "tt": ["row comparator_delay, met: 15.5 ns (at most 25) at tt"],
+}
+
 
 def write_logs(folder, lines=LINES):
     paths = []
@@ -34,6 +39,17 @@ def test_each_crossing_gets_its_own_value_and_verdict(tmp_path):
     assert "     - ss_hot\n     - ff_hot_low" in text
     droop = text.split("   * - hold_droop\n")[1]
     assert droop.startswith("     - at most 0.25 LSB\n     - 1.7695 (missed, schematic)\n     - 0.0349 (met, schematic)")
+
+
+def test_row_on_drawn_blocks_reads_without_a_netlist(tmp_path):
+    text = crossings_report.table(write_logs(tmp_path, EXTRACTED))
+    assert "     - 26.71 (missed, drawn blocks extracted)\n     - 15.5 (met, drawn blocks extracted)" in text
+
+
+def test_unmeasured_row_is_shown_as_such(tmp_path):
+    lines = dict(EXTRACTED, tt=["row comparator_delay, not measured: 1 of 1 runs gave no value"])
+    text = crossings_report.table(write_logs(tmp_path, lines))
+    assert "     - at most 25 ns\n     - 26.71 (missed, drawn blocks extracted)\n     - none (not measured, see the log)" in text
 
 
 def test_garbled_row_line_fails(tmp_path):
