@@ -19,7 +19,7 @@ Rinn cm_source vinn 500
 * Track the input common mode, then hold
 Vsample sample_source 0 pulse({dvdd} 0 299n 1n 1n 10u 20u)
 Rsample sample_source sample 50
-XS avdd avss sample vinp vinn topp topn sampler
+XS avdd avss vref sample vinp vinn topp topn sampler
 
 * Bit pulses from bit 8 down, 240 ns a bit: dn high 60 ns, then up high 60 ns
 Vdn8 dn8_source 0 pulse(0 {dvdd} 400n 1n 1n 60n 10u)

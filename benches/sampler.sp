@@ -98,7 +98,7 @@ Itest_n topn avss pwl(0 0
 + {9*step+hold+60n} 0 {9*step+hold+61n} {itest} {9*step+hold+100n} {itest} {9*step+hold+101n} {-itest} {9*step+hold+140n} {-itest} {9*step+hold+141n} 0)
 
 * device under test, loaded by the array with its bottom plates in the sampling state
-xsampler avdd avss sample vinp vinn topp topn sampler
+xsampler avdd avss vref sample vinp vinn topp topn sampler
 xdac vref avss topp topn low low low low low low low low low
 + move low low low low low low low low cdac
 Vlow low 0 0
@@ -108,7 +108,7 @@ Vmove move_drive 0 pwl(0 0 {tmove+track+71.4n} 0 {tmove+track+71.4n+edge} {dvdd}
 Rmove move_drive move 50
 
 * second sampler whose plates are stepped in hold, for its plate-side capacitance
-xprobe avdd avss sample probe_inp probe_inn probe_topp probe_topn sampler
+xprobe avdd avss vref sample probe_inp probe_inn probe_topp probe_topn sampler
 Vprobe_common probe_common 0 0.45
 Rprobe_inp probe_common probe_inp 500
 Rprobe_inn probe_common probe_inn 500

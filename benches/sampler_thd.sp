@@ -32,7 +32,7 @@ Rinp vinp_source vinp 500
 Rinn vinn_source vinn 500
 
 * device under test, loaded by the array with its bottom plates in the sampling state
-xsampler avdd avss sample vinp vinn topp topn sampler
+xsampler avdd avss vref sample vinp vinn topp topn sampler
 xdac vref avss topp topn low low low low low low low low low
 + low low low low low low low low low cdac
 Vlow low 0 0

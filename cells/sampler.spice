@@ -57,7 +57,7 @@ XCW_BOOST boost avss cparasitic c=5f
 XCW_BOTTOM bottom avss cparasitic c=5f
 .ends sampler_gate
 
-.subckt sampler avdd avss sample vinp vinn topp topn
+.subckt sampler avdd avss vref sample vinp vinn topp topn
 
 * sample buffer
 XMA_P sample_b sample avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1

@@ -4,7 +4,7 @@
 + up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dec
 
 xbias avdd avss bias_en vbp bias
-xsampler avdd avss sample vinp vinn topp topn sampler
+xsampler avdd avss vref sample vinp vinn topp topn sampler
 xdac vref avss topp topn up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cdac
 xcmp avdd avss vbp topp topn clk cmp_en en ln rst dec comparator
 
