@@ -1,18 +1,19 @@
 * Comparator delay at 1 mV overdrive in both preamplifier modes
 
 * Each measured decision follows an opposite one that is one DAC step away, which is
-* the harder case: D1 at 1 mV less the MSB step (450 mV) before D2 at +1 mV, and D7 at
-* 1 mV less four LSB (7.03 mV) before D8 at +1 mV. The delay runs from the falling
-* clock edge at 50% to dec at 50%.
+* the harder case, in both orders. In LP, D2 at +1 mV follows D1 at 1 mV less the MSB step
+* (450 mV), and D4 at -1 mV follows D3 at 450 mV less 1 mV. In LN, D8 and D10 do the same
+* after decisions four LSB (7.03 mV) away. The delay runs from the falling clock edge at
+* 50% to dec at 50%.
 
 * A tight charge tolerance lets the solver follow the latch's regeneration.
 .option chgtol=1e-16 trtol=15
 
 .param period=71.4n t1=20n lag=1n
-.param v_step=1m v_lp_before={1m-450m} v_ln_before={1m-7.03m}
-.param t2={t1+period} t3={t1+2*period} t8={t1+7*period} t9={t1+8*period}
-.param t10={t1+9*period}
-.csparam t_stop={t1+10*period}
+.param v_step=1m v_lp_before={450m-1m} v_ln_before={7.03m-1m}
+.param t2={t1+period} t3={t1+2*period} t4={t1+3*period} t5={t1+4*period}
+.param t8={t1+7*period} t9={t1+8*period} t10={t1+9*period} t11={t1+10*period} t12={t1+11*period}
+.csparam t_stop={t1+12*period}
 .csparam half_period={period/2}
 .csparam level={dvdd/2}
 
@@ -27,13 +28,17 @@ xb avdd avss bias_en vbp bias
 vben bias_en_s 0 {dvdd}
 rben bias_en_s bias_en 50
 
-* input steps with the DAC at the starts of c3, c9 and c10
-vinp inp_s 0 pwl(0 {vref/2+v_lp_before/2} {t3+lag} {vref/2+v_lp_before/2} {t3+lag+1n} {vref/2+v_step/2}
-+ {t9+lag} {vref/2+v_step/2} {t9+lag+1n} {vref/2+v_ln_before/2}
-+ {t10+lag} {vref/2+v_ln_before/2} {t10+lag+1n} {vref/2+v_step/2})
-vinn inn_s 0 pwl(0 {vref/2-v_lp_before/2} {t3+lag} {vref/2-v_lp_before/2} {t3+lag+1n} {vref/2-v_step/2}
-+ {t9+lag} {vref/2-v_step/2} {t9+lag+1n} {vref/2-v_ln_before/2}
-+ {t10+lag} {vref/2-v_ln_before/2} {t10+lag+1n} {vref/2-v_step/2})
+* differential input, stepped with the DAC at the starts of c3 to c5 and c9 to c12
+vdiff diff 0 pwl(0 {-v_lp_before}
++ {t3+lag} {-v_lp_before} {t3+lag+1n} {v_step}
++ {t4+lag} {v_step} {t4+lag+1n} {v_lp_before}
++ {t5+lag} {v_lp_before} {t5+lag+1n} {-v_step}
++ {t9+lag} {-v_step} {t9+lag+1n} {-v_ln_before}
++ {t10+lag} {-v_ln_before} {t10+lag+1n} {v_step}
++ {t11+lag} {v_step} {t11+lag+1n} {v_ln_before}
++ {t12+lag} {v_ln_before} {t12+lag+1n} {-v_step})
+binp inp_s 0 v={vref/2+v(diff)/2}
+binn inn_s 0 v={vref/2-v(diff)/2}
 rinp inp_s inp 500
 rinn inn_s inn 500
 XCap inp avss cap_cmim w=38.3u l=38.3u
@@ -63,16 +68,26 @@ set noaskquit
 save clk dec
 tran 1n $&t_stop
 
-* measure D2 at the third falling clock edge and D8 at the tenth
-meas tran t_strobe_lp when v(clk)=level fall=3
-meas tran t_strobe_ln when v(clk)=level fall=10
-meas tran t_dec_lp when v(dec)=level rise=1 td=$&t_strobe_lp
-meas tran t_dec_ln when v(dec)=level rise=1 td=$&t_strobe_ln
-let lp = (t_dec_lp - t_strobe_lp)*1e9
-let ln = (t_dec_ln - t_strobe_ln)*1e9
+* measure D2 and D4 at the third and fifth falling clock edges, D8 and D10 at the tenth and twelfth
+meas tran t_strobe_d2 when v(clk)=level fall=3
+meas tran t_strobe_d4 when v(clk)=level fall=5
+meas tran t_strobe_d8 when v(clk)=level fall=10
+meas tran t_strobe_d10 when v(clk)=level fall=12
+meas tran t_dec_d2 when v(dec)=level rise=1 td=$&t_strobe_d2
+meas tran t_dec_d4 when v(dec)=level fall=1 td=$&t_strobe_d4
+meas tran t_dec_d8 when v(dec)=level rise=1 td=$&t_strobe_d8
+meas tran t_dec_d10 when v(dec)=level fall=1 td=$&t_strobe_d10
+let lp_rise = (t_dec_d2 - t_strobe_d2)*1e9
+let lp_fall = (t_dec_d4 - t_strobe_d4)*1e9
+let ln_rise = (t_dec_d8 - t_strobe_d8)*1e9
+let ln_fall = (t_dec_d10 - t_strobe_d10)*1e9
 let limit = half_period*1e9
+echo "LP: $&lp_rise ns rising after -449 mV, $&lp_fall ns falling after +449 mV"
+echo "LN: $&ln_rise ns rising after -6.03 mV, $&ln_fall ns falling after +6.03 mV"
 
-* reject a rise that comes after the next rising edge, which belongs to a later decision
+* reject a change that comes after the next rising edge, which belongs to a later decision
+let lp = max(lp_rise, lp_fall)
+let ln = max(ln_rise, ln_fall)
 if lp < limit and ln < limit
   echo "delay_lp_ns = $&lp"
   echo "delay_ln_ns = $&ln"

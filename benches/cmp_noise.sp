@@ -46,7 +46,7 @@ XCdec dec avss cparasitic c=5f
 
 * latch strobed once with balanced inputs, for its integration time
 vlcm lcm 0 0.2
-xlt avdd avss lclk cmp_en lcm lcm ldec latch
+xlt avdd avss lclk cmp_en lcm lcm ldec ldone latch
 vlclk lclk_s 0 pulse({dvdd} 0 5n 1n 1n 60n 120n)
 rlclk lclk_s lclk 50
 XCldec ldec avss cparasitic c=5f
@@ -59,7 +59,7 @@ vncm ncm 0 0.2
 vnin ncm ninp dc 0 ac 1
 rnin ncm ninn 1 noisy=0
 vnclk nclk 0 0
-xln avdd avss nclk cmp_en ninp ninn ndec latch
+xln avdd avss nclk cmp_en ninp ninn ndec ndone latch
 rnha xln.mida nhold 1 noisy=0
 rnhb xln.midb nhold 1 noisy=0
 vnhold nhold 0 0.2

@@ -1,15 +1,17 @@
-* Comparator offset in both preamplifier modes
+* Comparator offset, mode shift and memory
 
-* Each transient runs clocks c1 to c9 of a conversion. The input is held at v_lp up to
-* c8 and at v_ln from c8 on. D6 (strobe at the end of c7) gives the low-power decision
-* and D7 (end of c9) the low-noise one, so both searches advance on every run.
+* Each transient runs clocks c1 to c9 of a conversion, with four decision slots that are
+* searched together. D1 decides -450 mV, and D2 at v_after_minus gives the low-power
+* threshold after it. D3 decides +450 mV, and D4 at v_after_plus gives the threshold after
+* that. D5 and D6 at v_lp give the low-power offset, read at D6. From c8 on the input is
+* v_ln, and D7 gives the low-noise offset after the mode change.
 
-* The first run is at 0 V with a probe step of 2 mV on D1 and D2, and reads the
-* preamplifier's output difference before the strobes. The probe gives the low-power
-* gain, and each output difference over that gain places the second run close to its
-* threshold. From there each search steps with doubling steps until its decision flips,
-* and then bisects to 20 uV. A threshold is reported only when decisions on both sides
-* of it were simulated within +-48 mV.
+* The first run has every trial at 0 V and a probe step of 2 mV on D5 alone, and reads the
+* preamplifier's output difference before the strobes. The probe gives the low-power gain,
+* and each output difference over that gain places the second run close to its threshold.
+* From there each search steps with doubling steps until its decision flips, and then
+* bisects to 20 uV. A threshold is reported only when decisions on both sides of it were
+* simulated within +-48 mV.
 
 * The charge tolerance is cut from its default so that the solver follows the latch's
 * regeneration. With the default, steps far longer than the regeneration time constant
@@ -17,15 +19,24 @@
 * with "timestep too small".
 .option chgtol=1e-16 trtol=15
 
+* A relative tolerance of 1e-3 halves the run time of the extracted core. At ss_cold it moved
+* no threshold by more than the 20 uV resolution against 1e-4.
+.option reltol=1e-3
+
 .param period=71.4n t1=5n lag=1n
-.param v_lp=0 v_ln=0 v_probe=2m
-.param t4={t1+3*period} t8={t1+7*period}
-.param t2={t1+period} t9={t1+8*period}
-.csparam t_probe={t1+2.5*period-2n}
-.csparam t_before_lp={t1+6.5*period-2n}
-.csparam t_before_ln={t1+8.5*period-2n}
-.csparam t_read_lp={t1+7*period-1n}
-.csparam t_read_ln={t1+9*period-1n}
+.param v_kick=450m
+.param v_after_minus=0 v_after_plus=0 v_lp=0 v_ln=0 v_probe=2m
+.param t2={t1+period} t3={t1+2*period} t4={t1+3*period} t5={t1+4*period}
+.param t6={t1+5*period} t7={t1+6*period} t8={t1+7*period} t9={t1+8*period}
+.csparam t_before_d2={t1+2.5*period-2n}
+.csparam t_before_d4={t1+4.5*period-2n}
+.csparam t_before_d5={t1+5.5*period-2n}
+.csparam t_before_d6={t1+6.5*period-2n}
+.csparam t_before_d7={t1+8.5*period-2n}
+.csparam t_read_d2={t1+3*period-1n}
+.csparam t_read_d4={t1+5*period-1n}
+.csparam t_read_d6={t1+7*period-1n}
+.csparam t_read_d7={t1+9*period-1n}
 .csparam t_stop={t1+9*period}
 .csparam dvdd_level={dvdd}
 .csparam probe_level={v_probe}
@@ -41,11 +52,16 @@ xb avdd avss bias_en vbp bias
 vben bias_en_s 0 {dvdd}
 rben bias_en_s bias_en 50
 
-* input, stepped with the DAC at the starts of c4 and c8
-vinp inp_s 0 pwl(0 {vref/2+(v_lp+v_probe)/2} {t4+lag} {vref/2+(v_lp+v_probe)/2} {t4+lag+1n} {vref/2+v_lp/2}
-+ {t8+lag} {vref/2+v_lp/2} {t8+lag+1n} {vref/2+v_ln/2})
-vinn inn_s 0 pwl(0 {vref/2-(v_lp+v_probe)/2} {t4+lag} {vref/2-(v_lp+v_probe)/2} {t4+lag+1n} {vref/2-v_lp/2}
-+ {t8+lag} {vref/2-v_lp/2} {t8+lag+1n} {vref/2-v_ln/2})
+* differential input, stepped with the DAC at the starts of c3 to c8
+vdiff diff 0 pwl(0 {-v_kick}
++ {t3+lag} {-v_kick} {t3+lag+1n} {v_after_minus}
++ {t4+lag} {v_after_minus} {t4+lag+1n} {v_kick}
++ {t5+lag} {v_kick} {t5+lag+1n} {v_after_plus}
++ {t6+lag} {v_after_plus} {t6+lag+1n} {v_lp+v_probe}
++ {t7+lag} {v_lp+v_probe} {t7+lag+1n} {v_lp}
++ {t8+lag} {v_lp} {t8+lag+1n} {v_ln})
+binp inp_s 0 v={vref/2+v(diff)/2}
+binn inn_s 0 v={vref/2-v(diff)/2}
 rinp inp_s inp 500
 rinn inn_s inn 500
 XCap inp avss cap_cmim w=38.3u l=38.3u
@@ -74,118 +90,118 @@ XCdec dec avss cparasitic c=5f
 set noaskquit
 save dec xdut.outp xdut.outn
 
-* search state in volts
+* search state in volts, one entry a slot: after minus, after plus, low power, low noise
 let range = 48m
 let resolution = 20u
 let first_step = 0.32m
+let zero = vector(4)*0
+let trial = zero
+let low = zero - range
+let high = zero + range
+let seen_above = zero
+let seen_below = zero
+let step = zero + first_step
+let halving = zero
+let above = zero
+let before = zero
 let run = 0
 let running = 1
-let lp_try = 0
-let ln_try = 0
-let lp_low = -range
-let lp_high = range
-let ln_low = -range
-let ln_high = range
-let lp_seen = 0
-let ln_seen = 0
-let lp_step = first_step
-let ln_step = first_step
-let lp_halving = 0
-let ln_halving = 0
-let lp_failed = 0
-let ln_failed = 0
+let failed = 0
+let closed = 0
 
 while running
-  * run the sequence at both trial inputs
-  set lp_text = "$&lp_try"
-  set ln_text = "$&ln_try"
-  alterparam v_lp = $lp_text
-  alterparam v_ln = $ln_text
+  * run the sequence at the trial inputs
+  let trial_a = trial[0]
+  let trial_b = trial[1]
+  let trial_c = trial[2]
+  let trial_d = trial[3]
+  set text_a = "$&trial_a"
+  set text_b = "$&trial_b"
+  set text_c = "$&trial_c"
+  set text_d = "$&trial_d"
+  alterparam v_after_minus = $text_a
+  alterparam v_after_plus = $text_b
+  alterparam v_lp = $text_c
+  alterparam v_ln = $text_d
   reset
   tran 1n $&t_stop
   let pre_out = v(xdut.outp) - v(xdut.outn)
-  meas tran m_dec_lp find v(dec) at=$&t_read_lp
-  meas tran m_dec_ln find v(dec) at=$&t_read_ln
-  meas tran m_probe find pre_out at=$&t_probe
-  meas tran m_before_lp find pre_out at=$&t_before_lp
-  meas tran m_before_ln find pre_out at=$&t_before_ln
-  set dec_lp_text = "$&m_dec_lp"
-  set dec_ln_text = "$&m_dec_ln"
-  set probe_text = "$&m_probe"
-  set before_lp_text = "$&m_before_lp"
-  set before_ln_text = "$&m_before_ln"
+  meas tran m_dec_d2 find v(dec) at=$&t_read_d2
+  meas tran m_dec_d4 find v(dec) at=$&t_read_d4
+  meas tran m_dec_d6 find v(dec) at=$&t_read_d6
+  meas tran m_dec_d7 find v(dec) at=$&t_read_d7
+  meas tran m_out_d2 find pre_out at=$&t_before_d2
+  meas tran m_out_d4 find pre_out at=$&t_before_d4
+  meas tran m_out_d5 find pre_out at=$&t_before_d5
+  meas tran m_out_d6 find pre_out at=$&t_before_d6
+  meas tran m_out_d7 find pre_out at=$&t_before_d7
+  set texts = ( "$&m_dec_d2" "$&m_dec_d4" "$&m_dec_d6" "$&m_dec_d7" "$&m_out_d2" "$&m_out_d4" "$&m_out_d5" "$&m_out_d6" "$&m_out_d7" )
   destroy all
   setplot const
 
   * keep the closest decision on each side, dec high meaning above the threshold
-  let lp_above = $dec_lp_text gt dvdd_level/2
-  let ln_above = $dec_ln_text gt dvdd_level/2
-  if lp_above
-    let lp_high = lp_high + (lp_try - lp_high)*(lp_try lt lp_high)
-    let lp_seen = lp_seen + 2*(lp_seen lt 2)
-  else
-    let lp_low = lp_low + (lp_try - lp_low)*(lp_try gt lp_low)
-    let lp_seen = lp_seen + (lp_seen ne 1)*(lp_seen ne 3)
-  end
-  if ln_above
-    let ln_high = ln_high + (ln_try - ln_high)*(ln_try lt ln_high)
-    let ln_seen = ln_seen + 2*(ln_seen lt 2)
-  else
-    let ln_low = ln_low + (ln_try - ln_low)*(ln_try gt ln_low)
-    let ln_seen = ln_seen + (ln_seen ne 1)*(ln_seen ne 3)
-  end
-  echo "run $&run: $&lp_try V in low-power mode above $&lp_above, $&ln_try V in low-noise mode above $&ln_above"
+  let above[0] = $texts[1] gt dvdd_level/2
+  let above[1] = $texts[2] gt dvdd_level/2
+  let above[2] = $texts[3] gt dvdd_level/2
+  let above[3] = $texts[4] gt dvdd_level/2
+  let high = high + (trial - high)*(trial lt high)*above
+  let low = low + (trial - low)*(trial gt low)*(1 - above)
+  let seen_above = seen_above + above - seen_above*above
+  let seen_below = seen_below + (1 - above) - seen_below*(1 - above)
+  echo "run $&run: trials $&trial V, above $&above"
 
   * a threshold beyond an end of the range fails its search
-  let lp_failed = (lp_try ge range)*(1 - lp_above) + (lp_try le -range)*lp_above
-  let ln_failed = (ln_try ge range)*(1 - ln_above) + (ln_try le -range)*ln_above
+  let beyond = (trial ge range)*(1 - above) + (trial le -range)*above
+  let failed = vecmax(beyond)
 
   if run eq 0
-    * estimate both thresholds from the preamplifier outputs
-    let gain = ($probe_text - $before_lp_text)/probe_level
+    * estimate the thresholds from the preamplifier outputs
+    let gain = ($texts[7] - $texts[8])/probe_level
     if gain lt 1
       let gain = 5
     end
-    let lp_next = -$before_lp_text/gain
-    let ln_next = -$before_ln_text/gain
-    echo "run 0: low-power gain $&gain, estimates $&lp_next V and $&ln_next V"
+    let before[0] = $texts[5]
+    let before[1] = $texts[6]
+    let before[2] = $texts[8]
+    let before[3] = $texts[9]
+    let next = -before/gain
+    echo "run 0: low-power gain $&gain, estimates $&next V"
     alterparam v_probe = 0
   else
-    * step towards the threshold with doubling steps, then bisect
-    let lp_next = lp_try + lp_step*(1 - 2*lp_above)
-    if lp_halving + (lp_seen eq 3)*((lp_next le lp_low) + (lp_next ge lp_high) + (lp_step gt (lp_high - lp_low)/2))
-      let lp_halving = 1
-      let lp_next = (lp_low + lp_high)/2
-    end
-    let lp_step = 2*lp_step
-    let ln_next = ln_try + ln_step*(1 - 2*ln_above)
-    if ln_halving + (ln_seen eq 3)*((ln_next le ln_low) + (ln_next ge ln_high) + (ln_step gt (ln_high - ln_low)/2))
-      let ln_halving = 1
-      let ln_next = (ln_low + ln_high)/2
-    end
-    let ln_step = 2*ln_step
+    * step towards each threshold with doubling steps, then bisect
+    let next = trial + step*(1 - 2*above)
+    let both = seen_above*seen_below
+    let outside = (next le low) + (next ge high) + (step gt (high - low)/2)
+    let halving = (halving + both*outside) gt 0
+    let next = next*(1 - halving) + (low + high)/2*halving
+    let step = 2*step
   end
 
   * stay inside the range
-  let lp_try = lp_next + (range - lp_next)*(lp_next gt range) - (range + lp_next)*(lp_next lt -range)
-  let ln_try = ln_next + (range - ln_next)*(ln_next gt range) - (range + ln_next)*(ln_next lt -range)
+  let trial = next + (range - next)*(next gt range) - (range + next)*(next lt -range)
 
-  let lp_done = (lp_seen eq 3)*(lp_high - lp_low le resolution)
-  let ln_done = (ln_seen eq 3)*(ln_high - ln_low le resolution)
+  let closed = vecmin(seen_above*seen_below*((high - low) le resolution))
   let run = run + 1
-  let running = (1 - lp_done*ln_done)*(1 - lp_failed)*(1 - ln_failed)*(run lt 20)
+  let running = (1 - closed)*(1 - failed)*(run lt 20)
 end
 
-* report only when both searches closed with decisions on each side
-if lp_done*ln_done
-  let offset_lp = (lp_low + lp_high)/2*1000
-  let offset_ln = (ln_low + ln_high)/2*1000
+* report only when every search closed with decisions on each side
+if closed
+  let middle = (low + high)/2*1000
+  let after_minus = middle[0]
+  let after_plus = middle[1]
+  let offset_lp = middle[2]
+  let offset_ln = middle[3]
   let shift = offset_ln - offset_lp
+  let memory = (after_minus - after_plus)/2
   echo "offset_mv = $&offset_ln"
   echo "offset_lp_mv = $&offset_lp"
   echo "shift_mv = $&shift"
+  echo "after_minus_mv = $&after_minus"
+  echo "after_plus_mv = $&after_plus"
+  echo "memory_mv = $&memory"
 else
-  echo "search failed after $&run runs, low-power $&lp_low to $&lp_high V, low-noise $&ln_low to $&ln_high V"
+  echo "search failed after $&run runs, from $&low V to $&high V"
 end
 .endc
 

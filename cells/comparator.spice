@@ -2,7 +2,7 @@
 
 .subckt comparator avdd avss vbp inp inn clk cmp_en en ln rst dec
 
-xpre avdd avss vbp inp inn outp outn en ln rst preamp
-xlat avdd avss clk cmp_en outp outn dec latch
+xpre avdd avss vbp inp inn outp outn en ln rst done preamp
+xlat avdd avss clk cmp_en outp outn dec done latch
 
 .ends comparator

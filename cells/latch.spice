@@ -1,6 +1,6 @@
 * StrongARM latch with SR output
 
-.subckt latch avdd avss clk cmp_en inp inn dec
+.subckt latch avdd avss clk cmp_en inp inn dec done
 
 * strobe gate, clock first so nothing toggles while cmp_en is low
 XMcep cmp_en_b cmp_en avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -56,5 +56,15 @@ XMs2nb qb_mid q avss avss sg13_lv_nmos w=1u l=0.13u ng=1
 * output inverter
 XMop dec qb avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMon dec qb avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* decision flag, high from the split of the buffered outputs to the end of the strobe
+* Two series stacks in opposite order make the NAND load both buffered outputs alike, so
+* the flag adds no offset to the next decision.
+XMdpa done outa_b avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMdpb done outb_b avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMdna done outa_b done_a avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdnb done_a outb_b avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdnc done outb_b done_b avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdnd done_b outa_b avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 .ends latch

@@ -1,6 +1,6 @@
 * Two-mode preamplifier
 
-.subckt preamp avdd avss vbp inp inn outp outn en ln rst
+.subckt preamp avdd avss vbp inp inn outp outn en ln rst done
 
 * buffer the control inputs
 XMenp en_b en avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -9,8 +9,16 @@ XMlnp ln_b ln avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMlnn ln_b ln avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMln2p ln_on ln_b avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMln2n ln_on ln_b avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMrsp rst_b rst avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* reset from the logic or from the latch's decision
+* The NOR's pull-up is slow on purpose. With the drawn wiring on rst_b it holds the reset
+* for 7 ns (ff_hot) to 13 ns (ss_cold) after the rising edge, until the DAC step has settled
+* at the inputs, because a preamplifier released into the rest of a full-scale step carries
+* it into the next decision as memory.
+XMrsp rst_or rst avdd avdd sg13_lv_pmos w=0.3u l=1.5u ng=1
+XMrdp rst_b done rst_or avdd sg13_lv_pmos w=0.3u l=1.5u ng=1
 XMrsn rst_b rst avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMrdn rst_b done avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMrs2p rst_on rst_b avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMrs2n rst_on rst_b avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
@@ -24,6 +32,12 @@ XMt4 tail_ln vbp avdd avdd sg13_lv_pmos w=2u l=1u ng=1
 XMt5 tail_ln vbp avdd avdd sg13_lv_pmos w=2u l=1u ng=1
 XMt6 tail_ln vbp avdd avdd sg13_lv_pmos w=2u l=1u ng=1
 XMsln tail_lp ln_b tail_ln avdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* reset boost
+* The low-noise units also run while the reset is closed. After a full-scale decision the
+* pair's common source sits about 0.2 V low, and the low-power tail alone takes over 40 ns
+* to lift it back, so the next decision would see a pair that is still off.
+XMsrb tail_lp rst_b tail_ln avdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * enable switch
 XMsen common en_b tail_lp avdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -73,7 +87,13 @@ XCln outn lncn cap_cmim w=6.2u l=6.2u
 XMlcp lncp ln_on avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMlcn lncn ln_on avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* reset short
+* reset shorts
+* The pair's drains are shorted as well as the outputs. After a full-scale decision the idle
+* drain sits about 40 mV low for over 30 ns, and an output short alone leaves that memory in
+* the next decision. The drain short is two halves in series, drawn as a mirrored pair, so
+* that its channel charge reaches both drains alike when it opens.
 XMrst outp rst_on outn avss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMsdn drn rst_on drain_mid avss sg13_lv_nmos w=2u l=0.13u ng=1
+XMsdp drp rst_on drain_mid avss sg13_lv_nmos w=2u l=0.13u ng=1
 
 .ends preamp

@@ -46,7 +46,7 @@ FLOORPLAN = {
 STAGE = {
     "centre": {"top": "pre.XMrst", "bottom": "lat.XMt"},
     "slots": {
-        "top": [("pre.XMlrn", "pre.XMlrp"), ("ptap", "ptap"), ("lat.XM2", "lat.XM1"), ("pre.XMc1", "pre.XMc2"),
+        "top": [("pre.XMlrn", "pre.XMlrp"), ("ptap", "ptap"), ("lat.XM2", "lat.XM1"), ("pre.XMc1", "pre.XMc2"), ("pre.XMsdn", "pre.XMsdp"),
                 ("pre.XRn", "pre.XRp"), ("pre.XCln", "pre.XClp"), ("pre.XMlcn", "pre.XMlcp"), ("lat.XCib", "lat.XCia")],
         "bottom": [("lat.XM4", "lat.XM3"), ("lat.XMbbp", "lat.XMbap"), ("lat.XM6", "lat.XM5"), ("lat.XMr2", "lat.XMr1"),
                    ("lat.XMr4", "lat.XMr3"), ("lat.XMbbn", "lat.XMban")],
