@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%.toml,$(CONFIGS))
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout demo test pytest signoff crossings clean
+.PHONY: all rtl layout demo test pytest signoff crossings duty clean
 
 all: rtl
 
@@ -57,6 +57,17 @@ crossings: rtl layout
 		grep '^row ' $(BUILD)/crossings/$$corner.log; \
 	done
 	python3 benches/crossings_report.py $(addsuffix .log,$(addprefix $(BUILD)/crossings/,$(CROSSINGS))) --output doc/crossings_table.rst
+
+# Power against duty cycle at tt, outside CI: the parts, then three burst frames whole
+DUTY_SLEEPS := 70,210,490
+DUTY_JOBS ?= 3
+
+duty: rtl layout
+	@mkdir -p $(BUILD)/duty
+	signoff sim signoff/duty/duty.toml power sleep --corner tt --samples 0 -j 2 --out $(BUILD)/duty/parts | tee $(BUILD)/duty/parts.log
+	signoff sim signoff/duty/duty.toml duty --corner tt --samples 0 --at sleep_clocks=$(DUTY_SLEEPS) -j $(DUTY_JOBS) \
+		--out $(BUILD)/duty/bursts | tee $(BUILD)/duty/bursts.log
+	python3 benches/duty_report.py $(BUILD)/duty/parts.log $(BUILD)/duty/bursts.log --output doc/duty.csv
 
 clean:
 	rm -rf $(BUILD)

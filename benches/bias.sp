@@ -45,6 +45,30 @@ Vrst rst_drive 0 pwl(0 0
 + {hold+2*period+edge} {dvdd} {hold+2*period+2*edge} 0
 + {hold+16*period+edge} 0 {hold+16*period+2*edge} {dvdd}
 + {hold+17*period+edge} {dvdd} {hold+17*period+2*edge} 0)
+* latch decision flag, high from each decision to 2 ns after the next rising edge
+Vdone done_drive 0 pwl(0 0
++ {first+2*period+period/2+12n} 0 {first+2*period+period/2+12n+edge} {dvdd} {first+3*period+2n} {dvdd} {first+3*period+2n+edge} 0
++ {first+3*period+period/2+12n} 0 {first+3*period+period/2+12n+edge} {dvdd} {first+4*period+2n} {dvdd} {first+4*period+2n+edge} 0
++ {first+4*period+period/2+12n} 0 {first+4*period+period/2+12n+edge} {dvdd} {first+5*period+2n} {dvdd} {first+5*period+2n+edge} 0
++ {first+5*period+period/2+12n} 0 {first+5*period+period/2+12n+edge} {dvdd} {first+6*period+2n} {dvdd} {first+6*period+2n+edge} 0
++ {first+6*period+period/2+12n} 0 {first+6*period+period/2+12n+edge} {dvdd} {first+7*period+2n} {dvdd} {first+7*period+2n+edge} 0
++ {first+7*period+period/2+12n} 0 {first+7*period+period/2+12n+edge} {dvdd} {first+8*period+2n} {dvdd} {first+8*period+2n+edge} 0
++ {first+9*period+period/2+12n} 0 {first+9*period+period/2+12n+edge} {dvdd} {first+10*period+2n} {dvdd} {first+10*period+2n+edge} 0
++ {first+10*period+period/2+12n} 0 {first+10*period+period/2+12n+edge} {dvdd} {first+11*period+2n} {dvdd} {first+11*period+2n+edge} 0
++ {first+11*period+period/2+12n} 0 {first+11*period+period/2+12n+edge} {dvdd} {first+12*period+2n} {dvdd} {first+12*period+2n+edge} 0
++ {first+12*period+period/2+12n} 0 {first+12*period+period/2+12n+edge} {dvdd} {first+13*period+2n} {dvdd} {first+13*period+2n+edge} 0
++ {second+2*period+period/2+12n} 0 {second+2*period+period/2+12n+edge} {dvdd} {second+3*period+2n} {dvdd} {second+3*period+2n+edge} 0
++ {second+3*period+period/2+12n} 0 {second+3*period+period/2+12n+edge} {dvdd} {second+4*period+2n} {dvdd} {second+4*period+2n+edge} 0
++ {second+4*period+period/2+12n} 0 {second+4*period+period/2+12n+edge} {dvdd} {second+5*period+2n} {dvdd} {second+5*period+2n+edge} 0
++ {second+5*period+period/2+12n} 0 {second+5*period+period/2+12n+edge} {dvdd} {second+6*period+2n} {dvdd} {second+6*period+2n+edge} 0
++ {second+6*period+period/2+12n} 0 {second+6*period+period/2+12n+edge} {dvdd} {second+7*period+2n} {dvdd} {second+7*period+2n+edge} 0
++ {second+7*period+period/2+12n} 0 {second+7*period+period/2+12n+edge} {dvdd} {second+8*period+2n} {dvdd} {second+8*period+2n+edge} 0
++ {second+9*period+period/2+12n} 0 {second+9*period+period/2+12n+edge} {dvdd} {second+10*period+2n} {dvdd} {second+10*period+2n+edge} 0
++ {second+10*period+period/2+12n} 0 {second+10*period+period/2+12n+edge} {dvdd} {second+11*period+2n} {dvdd} {second+11*period+2n+edge} 0
++ {second+11*period+period/2+12n} 0 {second+11*period+period/2+12n+edge} {dvdd} {second+12*period+2n} {dvdd} {second+12*period+2n+edge} 0
++ {second+12*period+period/2+12n} 0 {second+12*period+period/2+12n+edge} {dvdd} {second+13*period+2n} {dvdd} {second+13*period+2n+edge} 0)
+Rdone done_drive done 50
+
 Ren en_drive en 50
 Rln ln_drive ln 50
 Rrst rst_drive rst 50
@@ -56,7 +80,7 @@ Rinn cm_drive inn 500
 
 * device under test and its load
 xbias avdd_bias avss bias_en vbp bias
-xpreamp avdd_preamp avss vbp inp inn outp outn en ln rst preamp
+xpreamp avdd_preamp avss vbp inp inn outp outn en ln rst done preamp
 
 * estimated wire load, bias to comparator
 XCwire vbp avss cparasitic c=10f

@@ -5,8 +5,16 @@
 * buffer the control inputs
 XMenp en_b en avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMenn en_b en avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMlnp ln_b ln avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* low-noise configuration in LN mode and while the reset is closed
+* After a full-scale decision the pair's common source sits about 0.2 V low, and the LP
+* tail alone takes over 40 ns to lift it back, so the next decision would see a pair that
+* is still off. The reset therefore runs the LN tail units, with the LN loads so that the
+* output common mode stays put.
+XMlnp ln_mid ln avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMlnrp ln_b rst_on ln_mid avdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMlnn ln_b ln avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMlnrn ln_b rst_on avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMln2p ln_on ln_b avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMln2n ln_on ln_b avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
@@ -32,12 +40,6 @@ XMt4 tail_ln vbp avdd avdd sg13_lv_pmos w=2u l=1u ng=1
 XMt5 tail_ln vbp avdd avdd sg13_lv_pmos w=2u l=1u ng=1
 XMt6 tail_ln vbp avdd avdd sg13_lv_pmos w=2u l=1u ng=1
 XMsln tail_lp ln_b tail_ln avdd sg13_lv_pmos w=2u l=0.13u ng=1
-
-* reset boost
-* The low-noise units also run while the reset is closed. After a full-scale decision the
-* pair's common source sits about 0.2 V low, and the low-power tail alone takes over 40 ns
-* to lift it back, so the next decision would see a pair that is still off.
-XMsrb tail_lp rst_b tail_ln avdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * enable switch
 XMsen common en_b tail_lp avdd sg13_lv_pmos w=2u l=0.13u ng=1

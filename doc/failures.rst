@@ -359,3 +359,28 @@ Comparator delay and the logic's input budget
 ---------------------------------------------
 
 The flow's constraints gave dec 20 ns after the falling clock edge, while the drawn core decides in 22.1 ns at ss_cold. The constraint now takes the comparator_delay row's 25 ns, and the flow's setup slack stays at 3.59 ns, because the worst path does not start at dec.
+
+Memory of a full-scale LP decision
+----------------------------------
+
+With the preamplifier reset only by the logic in c1 and c8, cmp_offset on the extracted core at ss_cold put the LP threshold at +0.17 mV after a -450 mV decision and at -1.06 mV after a +450 mV one, a memory of 0.62 mV against 0.18 mV. After the decision the idle side's cascode has no current, and its source and the pair's drain recover over about 30 ns. The latch now raises done from its decision to the end of its strobe, and the preamplifier's reset closes on rst or done across the pair's drains as well as across its outputs.
+
+Reset released into the DAC step
+--------------------------------
+
+The first version of that reset opened about 2 ns after the rising edge, while the bench's input was still on its way from -450 mV to the trial level. The released preamplifier swung to -65 mV and recovered with a time constant of about 13 ns on the drawn core, and the memory read 1.49 mV at ss_cold. The reset now opens late, through a NOR whose pull-up is a pair of 0.3 um by 1.5 um PMOS. With the drawn wiring on its output it opens 7.2 ns after the edge at ff_hot, 8.9 ns at tt, 12.6 ns at ss_cold and 14.3 ns at ss with 1.08 V and 85 C.
+
+Drain short off the axis
+------------------------
+
+Drawn as one device beside the pair, the drain short pushed the drains 12 mV apart when it opened, and the preamplifier output read -14 mV at the strobe with a constant input. The short is now two halves in series, placed as a mirrored pair in the output stage, which brought the output at the strobe to under 0.1 mV.
+
+Pair left off after a full-scale decision
+-----------------------------------------
+
+With the late release, both LP thresholds after a full-scale decision moved to about -2.5 mV at ss_cold against an LP offset of -0.28 mV, and cmp_delay's -1 mV decision after +449 mV came out wrong (dec fell 94 ns after the strobe). While one input sits 225 mV below the other, the pair's common source follows the lower one and falls about 0.2 V. The LP tail (1.4 uA at ss_cold) needs over 40 ns to lift the roughly 300 fF on that node, so the pair was still off at the next strobe and the latch decided by its own offset. The four LN tail units now also run while the reset is closed. On the drawn core the thresholds after a -450 mV and a +450 mV decision read -0.287 and -0.258 mV at ss_cold against an LP offset of -0.159 mV, a memory of -0.014 mV, and both cmp_delay orders decide in 22.7 ns or less. The LP tail at the D1 strobe is then 2.4% below its settled value at ss_cold (0.28% before), inside the 5% row.
+
+Offset search run time
+----------------------
+
+A c1 to c9 transient of the extracted core takes 25 to 30 CPU-seconds at tt and ss_cold, so a search of 8 to 11 runs took 3.5 to 4.5 minutes. A relative tolerance of 1e-3 in the deck halved it, and at ss_cold the four thresholds moved by 20 uV or less against 1e-4.
