@@ -27,8 +27,8 @@ NOISE_FIGURES = {
 OFFSET_FIGURES = {
     "offset_lp": ("offset_lp_mv", 1e-3, "V"),
     "offset_ln": ("offset_mv", 1e-3, "V"),
-    "threshold_after_low": ("threshold_after_low_mv", 1e-3, "V"),
-    "threshold_after_high": ("threshold_after_high_mv", 1e-3, "V"),
+    "threshold_after_low": ("after_minus_mv", 1e-3, "V"),
+    "threshold_after_high": ("after_plus_mv", 1e-3, "V"),
 }
 
 
@@ -94,6 +94,7 @@ def run_deck(name, deck, folder):
     text = log.read_text(errors="replace")
     if finished.returncode != 0:
         raise BlockError(f"{name}: ngspice exited with {finished.returncode}, see {log}")
+    print(f"deck {name}: {cpu:.1f} CPU-s", flush=True)
     for pattern in (r"(?m)^Error", r"simulation\(s\) aborted", r"(?i)timestep too small", r"run simulation\(s\) aborted"):
         if re.search(pattern, text):
             raise BlockError(f"{name}: ngspice reported a failure ({pattern}), see {log}")
