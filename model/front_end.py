@@ -23,6 +23,7 @@ READ_DELAY = CLOCK / 2
 STEP_WINDOW = CLOCK / 2
 RAMP_START = 20e-9
 RAMP_LENGTH = 90e-9
+RAMP_SKIP = 12e-9
 RAMP_LEVELS = np.arange(0.05, 0.851, 0.05)
 MAX_STEP = 10e-9
 DAC_EDGE = 1e-9
@@ -255,8 +256,10 @@ def analyse(path, plan):
         found[f"held_error_{side}"] = (np.array(errors)[order], "V")
 
     # tracking time constant and plate capacitance along the ramp
+    # The first part of the ramp is left out, because the bootstrapped gate takes a few
+    # nanoseconds to follow the change of slope; levels below it keep the first value read.
     start, end = plan.ramp
-    inside = (time > start + 2e-9) & (time < end - 2e-9)
+    inside = (time > start + RAMP_SKIP) & (time < end - 2e-9)
     if np.count_nonzero(inside) < 10:
         raise RecordError("the front-end record holds too few points on the input ramp")
     for side, plate, pin, source in sides:
