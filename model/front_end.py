@@ -24,6 +24,7 @@ STEP_WINDOW = CLOCK / 2
 RAMP_START = 20e-9
 RAMP_LENGTH = 90e-9
 RAMP_SKIP = 12e-9
+RAMP_CORNERS = 19
 RAMP_LEVELS = np.arange(0.05, 0.851, 0.05)
 MAX_STEP = 10e-9
 DAC_EDGE = 1e-9
@@ -111,8 +112,11 @@ def schedule():
         if ramp:
             plan.inputs(start + 2e-9, minus, plus)
             plan.ramp = (start + RAMP_START, start + RAMP_START + RAMP_LENGTH)
+            # Corners every few nanoseconds are breakpoints, so the ramp is read at each of them
+            share = np.linspace(0, 1, RAMP_CORNERS)
+            times = plan.ramp[0] + share * RAMP_LENGTH
             for name, first, last in (("vinp", minus, plus), ("vinn", plus, minus)):
-                plan.source(name).points += [(plan.ramp[0], f"{first:.6g}"), (plan.ramp[1], f"{last:.6g}")]
+                plan.source(name).points += [(when, f"{first + part * (last - first):.6g}") for when, part in zip(times, share)]
                 plan.source(name).level = f"{last:.6g}"
         else:
             plan.inputs(start + 2e-9, plus, minus)
