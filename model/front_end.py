@@ -282,5 +282,11 @@ def analyse(path, plan):
         for side, plate, _, _ in sides:
             steps[f"step_{side}_{direction}"][bit] = value(time, waves[plate], after) - value(time, waves[plate], before)
     for key, moved in steps.items():
+        toward = -1 if key in ("step_p_dn", "step_n_up") else 1
+        if np.any(toward * moved <= 0):
+            raise RecordError(f"{key} holds a step that does not move its plate the way its half-bit drives it")
         found[key] = (moved, "V")
+    for side in "pn":
+        if np.any(found[f"track_tau_{side}"][0] <= 0) or found[f"plate_capacitance_{side}"][0] <= 0:
+            raise RecordError(f"the ramp gave no positive time constant or capacitance on the {side} plate")
     return found
