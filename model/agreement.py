@@ -3,12 +3,15 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from model import blocks, converter
+from model.bench import print_parameters
 from model.records import RecordError, conversions, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -89,14 +92,14 @@ def convert_on_transistors(folder, header, netlist):
 
 def convert_on_model(folder, inputs):
     """Codes of the model for the same inputs, from the parameters of its own block runs, without noise."""
-    try:
-        from model import blocks, converter
-    except ImportError as error:
-        raise RecordError(f"the converter model can't be loaded ({error})") from None
-    if not hasattr(blocks, "measure") or not hasattr(converter, "convert"):
-        raise RecordError("the converter model has no blocks.measure or converter.convert")
     parameters = blocks.measure(folder)
+    print_parameters(parameters)
     return np.asarray(converter.convert(np.asarray(inputs), parameters, rng=None))
+
+
+def child_cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def main(argv=None):
@@ -112,6 +115,8 @@ def main(argv=None):
         # Convert on transistors
         print(f"converting {LEVELS} levels on transistors", flush=True)
         inputs, transistor_codes = convert_on_transistors(folder, header, netlist)
+        transistor_cpu = child_cpu_seconds()
+        print(f"transistor run took {transistor_cpu:.0f} CPU-seconds", flush=True)
         for number, (volts, code) in enumerate(zip(inputs, transistor_codes)):
             print(f"level {number:2d}: input {volts * 1e3:9.3f} mV, transistors {code:4d}", flush=True)
 
@@ -120,8 +125,9 @@ def main(argv=None):
         model_folder = folder / "model"
         model_folder.mkdir(exist_ok=True)
         model_codes = convert_on_model(model_folder, inputs)
+        print(f"model's block runs took {child_cpu_seconds() - transistor_cpu:.0f} CPU-seconds", flush=True)
         mean_lsb, max_lsb = code_difference(transistor_codes, model_codes)
-    except RecordError as error:
+    except (RecordError, blocks.BlockError, converter.ParameterError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
 
