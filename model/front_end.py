@@ -18,6 +18,7 @@ BITS = range(8, -1, -1)
 DROOP_LEVELS = [0.9, 0.8, 0.45, 0.1, 0.0]
 DROOP_WINDOW = 30e-9
 DROOP_SETTLE = 10e-9
+DROOP_GUARD = 2e-9
 TAIL_SETTLE = 150e-9
 READ_DELAY = CLOCK / 2
 STEP_WINDOW = CLOCK / 2
@@ -26,7 +27,7 @@ RAMP_LENGTH = 90e-9
 RAMP_SKIP = 12e-9
 RAMP_CORNERS = 19
 RAMP_LEVELS = np.arange(0.05, 0.851, 0.05)
-MAX_STEP = 10e-9
+MAX_STEP = 20e-9
 DAC_EDGE = 1e-9
 
 PLATE_P = "v(xadc.topp)"
@@ -107,10 +108,10 @@ def schedule():
     def track(start, plus, minus, ramp=False):
         plan.logic("sample", start, True)
         for bit in BITS:
-            plan.logic(f"up{bit}", start + 1e-9, False)
-            plan.logic(f"dn{bit}", start + 1e-9, False)
+            plan.logic(f"up{bit}", start, False)
+            plan.logic(f"dn{bit}", start, False)
         if ramp:
-            plan.inputs(start + 2e-9, minus, plus)
+            plan.inputs(start, minus, plus)
             plan.ramp = (start + RAMP_START, start + RAMP_START + RAMP_LENGTH)
             # Corners every few nanoseconds are breakpoints, so the ramp is read at each of them
             share = np.linspace(0, 1, RAMP_CORNERS)
@@ -119,7 +120,7 @@ def schedule():
                 plan.source(name).points += [(when, f"{first + part * (last - first):.6g}") for when, part in zip(times, share)]
                 plan.source(name).level = f"{last:.6g}"
         else:
-            plan.inputs(start + 2e-9, plus, minus)
+            plan.inputs(start, plus, minus)
         edge = start + TRACK
         plan.logic("sample", edge, False)
         plan.holds.append((edge, plus, minus))
@@ -130,7 +131,7 @@ def schedule():
         start += TAIL_SETTLE
         for level in levels:
             plan.inputs(start, level, 0.9 - level)
-            plan.droop.append((start + DROOP_SETTLE, start + DROOP_WINDOW, state, level, 0.9 - level))
+            plan.droop.append((start + DROOP_SETTLE, start + DROOP_WINDOW - DROOP_GUARD, state, level, 0.9 - level))
             start += DROOP_WINDOW
         return start
 
