@@ -359,3 +359,13 @@ Comparator delay and the logic's input budget
 ---------------------------------------------
 
 The flow's constraints gave dec 20 ns after the falling clock edge, while the drawn core decides in 22.1 ns at ss_cold. The constraint now takes the comparator_delay row's 25 ns, and the flow's setup slack stays at 3.59 ns, because the worst path does not start at dec.
+
+Model droop read from settling tails
+------------------------------------
+
+The first front-end deck read each droop rate from a 17 ns window that began 12 ns after the sampling edge or a DAC move. At tt it found up to 2.3 mV/us, about a hundred times the leakage of the switches there, and the rate fell with each later window whatever the input side did. The plates were still settling. After a sampling edge at a rail the top-plate difference moves by about 0.2 mV with a time constant near 40 ns, and after a bit 8 move it grows by about 0.15 mV between 29 and 58 ns, because the saturated preamplifier's source node slews and couples back through the input pair. Each droop state now starts 150 ns after its last edge, which leaves at most 0.08 mV/us at tt against 4 mV/us of leakage at ff_hot. Held values and bit steps are read half a clock after their edges, where the first decision sees them, and the held values are taken back to the edge by the measured droop rate.
+
+Model front end over its share of the CPU budget
+------------------------------------------------
+
+A model run must stay within 60 CPU-s. The first front-end deck took 2685 time points and 44 CPU-s at tt for 2.4 us of the converter's analog top with 278 PSP devices. trtol=15, a 20 ns step ceiling, the track start's edges placed together and five input-side levels for the droop brought it to about 1920 points and 25 to 30 CPU-s on a loaded machine. A relative tolerance of 3e-4 cut another third of the time but moved the held values by up to 0.14 mV, so reltol stays at 1e-4. The comparator decks that the model runs as they are take more than the whole budget on their own: cmp_noise 65 to 78 CPU-s at tt, of which the two 50 ns latch transients at 10 ps steps take about 70, and a cmp_offset search 50 to 160 CPU-s depending on the machine's load.
