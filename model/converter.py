@@ -103,7 +103,7 @@ def checked(parameters):
     for side in "pn":
         if got[f"held_levels_{side}"].shape != got[f"held_error_{side}"].shape:
             raise ParameterError(f"held_levels_{side} and held_error_{side} differ in length")
-        if got[f"track_levels"].shape != got[f"track_tau_{side}"].shape:
+        if got["track_levels"].shape != got[f"track_tau_{side}"].shape:
             raise ParameterError(f"track_levels and track_tau_{side} differ in length")
         table = got[f"droop_rate_{side}"]
         if table.shape != (got[f"droop_plates_{side}"].size, got[f"droop_inputs_{side}"].size):
@@ -161,6 +161,7 @@ def convert_piece(inputs_volts, got, rng):
         for decision in range(1, BITS + 1):
             if strobe_slice(decision) != slice_index:
                 continue
+            # LP decisions after the first carry the memory of the one before
             if decision == 1:
                 threshold = got["offset_lp"]
             elif decision <= LP_DECISIONS:

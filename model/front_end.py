@@ -14,7 +14,7 @@ INPUT_EDGE = 2e-9
 COMMON_MODE = 0.45
 BITS = range(8, -1, -1)
 
-# Droop windows: the p input visits these levels while the n input takes 0.9 V less each
+# The p input visits these droop levels while the n input takes 0.9 V less
 DROOP_LEVELS = [0.9, 0.8, 0.45, 0.1, 0.0]
 DROOP_WINDOW = 30e-9
 DROOP_SETTLE = 10e-9
