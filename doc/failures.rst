@@ -369,3 +369,8 @@ Model front end over its share of the CPU budget
 ------------------------------------------------
 
 A model run must stay within 60 CPU-s. The first front-end deck took 2685 time points and 44 CPU-s at tt for 2.4 us of the converter's analog top with 278 PSP devices. trtol=15, a 20 ns step ceiling, the track start's edges placed together and five input-side levels for the droop brought it to about 1920 points and 25 to 30 CPU-s on a loaded machine. A relative tolerance of 3e-4 cut another third of the time but moved the held values by up to 0.14 mV, so reltol stays at 1e-4. The comparator decks that the model runs as they are take more than the whole budget on their own: cmp_noise 65 to 78 CPU-s at tt, of which the two 50 ns latch transients at 10 ps steps take about 70, and a cmp_offset search 50 to 160 CPU-s depending on the machine's load.
+
+Agreement bench over its CPU ceiling
+------------------------------------
+
+The agreement bench took 1587 CPU-s at tt against its ceiling of 600 CPU-s, and it met both rows (0.44 LSB mean, 1 LSB largest). Its transistor run converts sixteen levels in the same transient as adc_dc and took 1354 CPU-s with the machine's load average between 8 and 9, and 1071 to 1112 CPU-s at a load of 4 to 6. adc_dc took 1151 CPU-s at that load, against the 7.0 to 7.7 CPU-minutes recorded on a quiet machine, so most of the excess is the machine's load. The model's block runs added 226 CPU-s (front end 36 s, cmp_noise 84 s, cmp_offset 106 s). The figures recorded on a quiet machine add up to about 9.5 to 11 CPU-minutes, an estimate that was not run. The step control of the transient was not changed, because the attempts recorded above for adc_dc apply to the same deck, so the ceiling stays open.
