@@ -369,3 +369,8 @@ Model front end over its share of the CPU budget
 ------------------------------------------------
 
 A model run must stay within 60 CPU-s. The first front-end deck took 2685 time points and 44 CPU-s at tt for 2.4 us of the converter's analog top with 278 PSP devices. trtol=15, a 20 ns step ceiling, the track start's edges placed together and five input-side levels for the droop brought it to about 1920 points and 25 to 30 CPU-s on a loaded machine. A relative tolerance of 3e-4 cut another third of the time but moved the held values by up to 0.14 mV, so reltol stays at 1e-4. The comparator decks that the model runs as they are take more than the whole budget on their own: cmp_noise 65 to 78 CPU-s at tt, of which the two 50 ns latch transients at 10 ps steps take about 70, and a cmp_offset search 50 to 160 CPU-s depending on the machine's load.
+
+LP edges after a full-scale decision move with mismatch
+-------------------------------------------------------
+
+The model at ss_cold over 10 mismatch samples gave a DNL of 1.63 LSB and an SNDR of 58.2 dB in sample 2, against at most 0.49 LSB and at least 60.6 dB in the other eight that ran. In that sample cmp_offset found the LP threshold at -4.35 mV after a -450 mV decision and at -3.59 mV after a +450 mV one, while the LP offset after a small decision was -2.20 mV and the LN offset -1.87 mV. The edge between codes 255 and 256 is decided by D2 right after a -450 mV D1, so it sits about 1.4 LSB from the edges that the LN decisions close, and code 256 is that much wide. Without mismatch at ss_cold the same thresholds lie within 0.1 mV of the LP offset. The comparator's recovery from a full-scale decision therefore has a sign-independent part that grows with mismatch, which the memory row (half the difference of the two thresholds, -0.38 mV here) does not see. This is open. The locked dnl row fails in that sample until the recovery is made independent of mismatch.
