@@ -15,7 +15,7 @@ from model.records import RecordError
 from model.spectrum import sine_figures
 
 # Seed of the noise draws when the bench runs outside signoff, which sets SIGNOFF_SEED
-STANDALONE_SEED = 20260101
+STANDALONE_SEED = 17
 
 FULL_SCALE = 0.9
 SINE_LEVEL_DB = -0.5
