@@ -368,7 +368,7 @@ The first front-end deck read each droop rate from a 17 ns window that began 12 
 Model front end over its share of the CPU budget
 ------------------------------------------------
 
-A model run must stay within 60 CPU-s. The first front-end deck took 2685 time points and 44 CPU-s at tt for 2.4 us of the converter's analog top with 278 PSP devices. trtol=15, a 20 ns step ceiling, the track start's edges placed together and five input-side levels for the droop brought it to about 1920 points and 25 to 30 CPU-s on a loaded machine. A relative tolerance of 3e-4 cut another third of the time but moved the held values by up to 0.14 mV, so reltol stays at 1e-4. The comparator decks that the model runs as they are take more than the whole budget on their own: cmp_noise 65 to 78 CPU-s at tt, of which the two 50 ns latch transients at 10 ps steps take about 70, and a cmp_offset search 50 to 160 CPU-s depending on the machine's load.
+A model run must stay within 60 CPU-s. The first front-end deck took 2685 time points and 44 CPU-s at tt for 2.4 us of the converter's analog top with 278 PSP devices. trtol=15, a 20 ns step ceiling, the track start's edges placed together and five input-side levels for the droop brought it to about 1920 points, which took 30 to 49 CPU-s in the model runs on a shared machine. A relative tolerance of 3e-4 cut another third of the time but moved the held values by up to 0.14 mV, so reltol stays at 1e-4. The comparator decks that the model runs as they are take more than the whole budget on their own: cmp_noise 70 to 89 CPU-s, of which the two 50 ns latch transients at 10 ps steps take about 70, and the cmp_offset search 98 to 219 CPU-s. A whole run took 231 to 344 CPU-s at tt, ss_cold and ff_hot.
 
 LP edges after a full-scale decision move with mismatch
 -------------------------------------------------------
