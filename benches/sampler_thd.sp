@@ -1,15 +1,16 @@
 Sampler tracking distortion testbench
 
-* One sample every 203.125 ns, tracked for 143 ns as in c0 and c1 and held for 60 ns. The
-* sine makes exactly three periods in 32 samples, so each sample falls on its own phase and
-* the harmonics up to the seventh land on bins of their own.
+* One sample every 406.25 ns, tracked for 143 ns as in c0 and c1 and held for the rest. The
+* sine makes exactly three periods in 16 samples, so each sample falls on its own phase and
+* the harmonics up to the seventh land on bins of their own. Sixteen samples rather than
+* 32 at half the period keep the run within its CPU minute, at the same 461.5 kHz.
 .param track=142.857n
-.param period=203.125n
+.param period=406.25n
 .param hold={period-track}
 .param edge=100p
-.param fin={3/(32*period)}
+.param fin={3/(16*period)}
 .param amplitude={0.45*10**(-0.5/20)}
-.param tstop={34*period}
+.param tstop={16*period+60n}
 
 .csparam period={period}
 .csparam tstop={tstop}
@@ -21,7 +22,7 @@ Rground avss 0 1
 Vvref vref_source 0 {vref}
 Rvref vref_source vref 10
 
-* sample from the logic's bridge, 100 ps edges, holding from time zero
+* sample from the logic's bridge, 100 ps edges, holding from power-up
 Vsample sample_drive 0 pulse(0 {dvdd} {hold} {edge} {edge} {track-edge} {period})
 Rsample sample_drive sample 50
 
@@ -39,20 +40,20 @@ Vlow low 0 0
 
 .control
 save v(topp) v(topn)
-tran 0.5n $&tstop 0 2n uic
+tran 0.5n $&tstop 0 10n uic
 
-* write the held difference 50 ns into each hold, skipping the first sample
+* write the held difference 50 ns into each hold
 let difference = v(topp) - v(topn)
 echo "sample held_mv" > held.txt
 let m = 1
-while m le 32
-  let at = (m + 1) * period + 50e-9
+while m le 16
+  let at = m * period + 50e-9
   meas tran m_held find difference at=$&at
   let held_mv = m_held * 1e3
   echo "$&m $&held_mv" >> held.txt
   let m = m + 1
 end
-echo "sampler_thd: 32 held samples written to held.txt"
+echo "sampler_thd: 16 held samples written to held.txt"
 .endc
 
 .end

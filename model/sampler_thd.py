@@ -9,7 +9,7 @@ import numpy as np
 
 from model.records import RecordError
 
-SAMPLES = 32
+SAMPLES = 16
 CYCLES = 3
 HARMONICS = range(2, 8)
 

@@ -8,7 +8,7 @@ import pytest
 from model import sampler_thd
 from model.records import RecordError
 
-PHASES = 2 * np.pi * 3 * np.arange(32) / 32 + 0.3
+PHASES = 2 * np.pi * 3 * np.arange(16) / 16 + 0.3
 
 
 def held_record(path, values):
@@ -41,7 +41,7 @@ def test_harmonics_add_in_power():
 
 def test_folded_harmonics_are_counted():
     levels, total = sampler_thd.harmonics_db(sine_with({7: -68}))
-    assert sampler_thd.harmonic_bin(7, 3, 32) == 11
+    assert sampler_thd.harmonic_bin(7, 3, 16) == 5
     assert levels[7] == pytest.approx(-68, abs=0.02)
     assert total == pytest.approx(-68, abs=0.02)
 
@@ -56,15 +56,15 @@ def test_missing_record_fails(tmp_path):
 
 
 def test_short_record_fails(tmp_path):
-    path = held_record(tmp_path / "held.txt", sine_with({})[:31])
+    path = held_record(tmp_path / "held.txt", sine_with({})[:15])
     assert sampler_thd.main([str(path)]) == 1
 
 
-@pytest.mark.parametrize("bad", ["17 nan", "17 0.5 0.5", "17 -", "18 0.5"])
+@pytest.mark.parametrize("bad", ["9 nan", "9 0.5 0.5", "9 -", "10 0.5"])
 def test_garbled_line_fails(tmp_path, bad):
     path = held_record(tmp_path / "held.txt", sine_with({}))
     lines = path.read_text().splitlines()
-    lines[17] = bad
+    lines[9] = bad
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(RecordError):
         sampler_thd.read_held(path)
