@@ -359,3 +359,46 @@ Comparator delay and the logic's input budget
 ---------------------------------------------
 
 The flow's constraints gave dec 20 ns after the falling clock edge, while the drawn core decides in 22.1 ns at ss_cold. The constraint now takes the comparator_delay row's 25 ns, and the flow's setup slack stays at 3.59 ns, because the worst path does not start at dec.
+
+Hold droop of the clamped T
+---------------------------
+
+The single bootstrapped gate drooped 1.76 LSB over a static 750 ns hold at ff_hot. Each side is now a T of two bootstrapped gates whose middle node is clamped to vref in hold, and the droop is judged in a conversion. Until the first DAC move a plate sampled at avss still sees the plate-side NMOS at zero gate-source voltage with 0.9 V across it, so the plate-side width sets the droop. The attempts, each with the sampler bench at ff_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plate-side NMOS
+     - Leakage at 0.9 V
+     - Droop before the first move
+     - droop_lsb
+   * - 10 um in four 2.5 um fingers
+     - 17.4 nA
+     - 0.18 LSB
+     - 0.23 LSB
+   * - 10 um in ten 1 um fingers (kept)
+     - 14.4 nA
+     - 0.146 LSB
+     - 0.188 LSB
+
+The leakage is from an operating point of the bare device. The first version of the bench read its interval ends rounded onto the move edges, so the first row's figures were recomputed from that run's waveform with exact times. After the first move the plates lie at least 0.225 V above avss, and the rest of the figure is the first rate carried across the first move's settling window (0.03 LSB) and under 0.01 LSB of drift. At ss_cold the figure (0.055 LSB) is mostly the array's own settling tail 15 ns after each move, which the bench counts as drift. The static droop of a plate held at avss for 750 ns is still 1.50 LSB at ff_hot.
+
+Release delay kicked past the rails
+-----------------------------------
+
+The bottom-plate release was delayed by three inverters of 1 um channels. A fast track edge at the first inverter's gate dumped its channel charge into the next node, which swung to -0.37 V and 1.6 V at ff_hot, so the next inverter's oxide saw 1.72 V. The delay is now an rhigh resistor into a cap_cmim between two minimum inverters, 0.8 ns at ff_hot to 2.4 ns at ss_cold, with no overshoot.
+
+Middle node pulled below avss
+-----------------------------
+
+With the plate side's fast discharge pair (8 um cascode over 4 um) on the input-side gate as well, the input-side NMOS left its channel charge on the floating middle node, which fell to -0.21 V at ff_hot until the clamp closed 1.7 ns later, so the PMOS switches' oxide saw 1.54 V. A 2 um cascode over a 1 um discharge device gave -0.13 V and put 1.66 V across the cascode. The input side now keeps the 8 um cascode over a 0.5 um discharge device, so its gate falls in about 0.5 ns and most of the charge leaves through the input. The middle node still dips to -0.09 V at ff_hot for about 0.26 ns an edge, and at ss_cold the input-side cascode sees 1.36 V for about 0.3 ns an edge, because a single cascode cannot hold its drain-source voltage within avdd while the gate is above twice avdd less a threshold.
+
+Stack node of a NAND gate below avss
+------------------------------------
+
+Both NAND gates of the switch sequence had the input that falls last on the NMOS next to avss. That device then turned off with the other already off and kicked the floating stack node to -0.2 V, where it stayed for tens of nanoseconds, so the upper NMOS held 1.52 V from drain to source at ff_hot. The input that falls last now drives the upper NMOS.
+
+Sampler benches over their CPU minute
+-------------------------------------
+
+The first droop bench, with six conversions, five on-resistance windows and the plate-capacitance sampler beside the device under test, took 155 to 178 CPU-seconds. Time points crowd at the sampling edges, about 150 for a falling edge and 100 for a rising one, and the array's 108 transistors cost as much per iteration as the sampler. The bench now measures the plate capacitance in a separate short transient, converts three levels, and reads two on-resistance levels a side in each of three windows, with the on-resistance taken against the measured source current so that a 20 ns step suffices. Both gates also rise together, which saves one transition each track. It takes 52 to 58 CPU-seconds. The 32-phase distortion record took 140 to 179 CPU-seconds at ss_cold, and the 16-phase record at the same 461.5 kHz takes 71 to 89 CPU-seconds (fewer phases cannot keep harmonics 2 to 7 on bins of their own), which is still over the minute.
