@@ -401,4 +401,4 @@ Both NAND gates of the switch sequence had the input that falls last on the NMOS
 Sampler benches over their CPU minute
 -------------------------------------
 
-The first droop bench, with six conversions, five on-resistance windows and the plate-capacitance sampler beside the device under test, took 155 to 178 CPU-seconds. Time points crowd at the sampling edges, about 150 for a falling edge and 100 for a rising one, and the array's 108 transistors cost as much per iteration as the sampler. The bench now measures the plate capacitance in a separate short transient, converts three levels, and reads two on-resistance levels a side in each of three windows, with the on-resistance taken against the measured source current so that a 20 ns step suffices. Both gates also rise together, which saves one transition each track. It takes 52 to 58 CPU-seconds. The 32-phase distortion record took 140 to 179 CPU-seconds at ss_cold, and the 16-phase record at the same 461.5 kHz takes 71 to 89 CPU-seconds (fewer phases cannot keep harmonics 2 to 7 on bins of their own), which is still over the minute. A 3 ns maximum step in place of 10 ns took 101 against 91 CPU-seconds at tt with the same figure.
+The first droop bench, with six conversions, five on-resistance windows and the plate-capacitance sampler beside the device under test, took 155 to 178 CPU-seconds. Time points crowd at the sampling edges, about 150 for a falling edge and 100 for a rising one, and the array's 108 transistors cost as much per iteration as the sampler. The bench now measures the plate capacitance in a separate short transient, converts three levels, and reads two on-resistance levels a side in each of three windows, with the on-resistance taken against the measured source current so that a 20 ns step suffices. Both gates also rise together, which saves one transition each track. It takes 52 to 58 CPU-seconds. The 32-phase distortion record took 140 to 179 CPU-seconds at ss_cold, and the 16-phase record at the same 461.5 kHz takes 71 to 89 CPU-seconds (fewer phases cannot keep harmonics 2 to 7 on bins of their own), which is still over the minute. A 3 ns maximum step in place of 10 ns took 101 against 91 CPU-seconds at tt, with thd_db within 0.05 dB.
