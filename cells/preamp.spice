@@ -23,8 +23,8 @@ XMln2n ln_on ln_b avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * for 7 ns (ff_hot) to 13 ns (ss_cold) after the rising edge, until the DAC step has settled
 * at the inputs, because a preamplifier released into the rest of a full-scale step carries
 * it into the next decision as memory.
-XMrsp rst_or rst avdd avdd sg13_lv_pmos w=0.3u l=1.5u ng=1
-XMrdp rst_b done rst_or avdd sg13_lv_pmos w=0.3u l=1.5u ng=1
+XMrsp rst_or rst avdd avdd sg13_lv_pmos w=0.3u l=2.5u ng=1
+XMrdp rst_b done rst_or avdd sg13_lv_pmos w=0.3u l=2.5u ng=1
 XMrsn rst_b rst avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMrdn rst_b done avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMrs2p rst_on rst_b avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1
