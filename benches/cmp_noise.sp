@@ -100,7 +100,7 @@ while mode < 2
   set pre_now = "$&pre_now"
 
   * time the latch from the strobe to its outputs at 0.25 V
-  tran 10p 50n
+  tran 100p 40n
   let out_mean = (v(xlt.outa) + v(xlt.outb))/2
   meas tran t_strobe when v(lclk)=vdd_level/2 fall=1
   meas tran t_end when out_mean=0.25 rise=1

@@ -17,11 +17,13 @@
 * regeneration. With the default, steps far longer than the regeneration time constant
 * freeze or ring the latch near its threshold, which gives wrong decisions and ends runs
 * with "timestep too small".
-.option chgtol=1e-16 trtol=15
+.option chgtol=1e-15 trtol=15
 
-* A relative tolerance of 1e-3 halves the run time of the extracted core. At ss_cold it moved
-* no threshold by more than the 20 uV resolution against 1e-4.
-.option reltol=1e-3
+* KLU and the charge tolerance of 1e-15 cut a run of the extracted core from 37 to 22
+* CPU-seconds at tt, with the thresholds within the resolution of the search. A relative
+* tolerance of 1e-3 halved it again, but one of 30 samples then stopped with a time step too
+* small during a regeneration.
+.option klu
 
 .param period=71.4n t1=5n lag=1n
 .param v_kick=450m

@@ -41,6 +41,12 @@ XMt5 tail_ln vbp avdd avdd sg13_lv_pmos w=2u l=1u ng=1
 XMt6 tail_ln vbp avdd avdd sg13_lv_pmos w=2u l=1u ng=1
 XMsln tail_lp ln_b tail_ln avdd sg13_lv_pmos w=2u l=0.13u ng=1
 
+* LN units' dump in LP
+* The LN units keep running in LP, into this device, which holds tail_ln within some 50 mV of
+* the level it takes in LN. Switched off instead, the units' drains jumped by about 0.25 V at
+* every reset and kicked vbp by 13 to 22 mV, which still cut the LP tail at the next strobe.
+XMdump tail_ln ln_on avss avdd sg13_lv_pmos w=0.3u l=1.5u ng=1
+
 * enable switch
 XMsen common en_b tail_lp avdd sg13_lv_pmos w=2u l=0.13u ng=1
 
