@@ -67,7 +67,7 @@ duty: rtl layout
 	signoff sim signoff/duty/duty.toml power sleep --corner tt --samples 0 -j 2 --out $(BUILD)/duty/parts | tee $(BUILD)/duty/parts.log
 	signoff sim signoff/duty/duty.toml duty --corner tt --samples 0 --at sleep_clocks=$(DUTY_SLEEPS) -j $(DUTY_JOBS) \
 		--out $(BUILD)/duty/bursts | tee $(BUILD)/duty/bursts.log
-	python3 benches/duty_report.py $(BUILD)/duty/parts.log $(BUILD)/duty/bursts.log --output doc/duty.csv
+	python3 -m model.duty $(BUILD)/duty/parts.log $(BUILD)/duty/bursts.log --output doc/duty.csv
 
 clean:
 	rm -rf $(BUILD)

@@ -29,7 +29,7 @@ First review
      - A model that takes the top-plate parasitic from the array alone misses the sampler's junctions and the input pair's gate (20 to 40 fF), so model and transistors differ by 2 to 6 LSB.
      - serious
      - The model takes bit steps and the sampled value against input from a transient of the assembled front end at its corner and sample.
-     - Rows model_agreement_mean and model_agreement_max. The model is not built yet, so both stand in signoff/pending.
+     - The model bench's front-end transient (model_front_end.sp). Rows model_agreement_mean and model_agreement_max.
    * - R4
      - The LN noise formula leaves out the load noise and the hot corner. 180 uV at tt becomes 205 to 270 uV at ff_hot.
      - serious
@@ -113,8 +113,8 @@ A second reading of the plan found three cases. Each is entered here with its st
    * - S3
      - Sampler leakage during the 750 ns hold. A wide switch at ff_hot leaks toward an input side that has moved near a rail, about 1 LSB with a near-Nyquist sine, which neither the budget nor the model holds.
      - serious
-     - Budgeted at 0.25 LSB of droop at ff_hot. The bootstrapped sampler droops 1.76 LSB over 750 ns with a plate at 0 V, because its plate-side NMOS leaks about 2 nA/um at zero gate voltage, and 0.145 LSB up to the first DAC move of a conversion. A raised hold common mode or a gate below avss in hold is a plan change that needs its own review. The model must apply the measured droop at each decision.
-     - sampler bench prints droop_lsb, held by the project row hold_droop, which is unmet and listed in signoff/pending, and droop_first_move_lsb for the model.
+     - Budgeted at 0.25 LSB of droop in a conversion at ff_hot. Each side is now a T clamped to vref in hold (F17, F24). The model applies the measured droop rate at each decision.
+     - sampler bench prints droop_lsb in a conversion, held by the project row hold_droop at every corner, and static_droop_lsb without a row. The model's droop table.
 
 Review of the first cut
 -----------------------
@@ -144,7 +144,7 @@ The first cut of the whole converter was read as netlists and waveforms, run on 
      - The plain gates' channel charge follows the input, so at +0.301 V the held difference jumped by 1.2 mV (0.7 LSB) at the sampling edge at tt.
      - minor
      - The bootstrapped NMOS has a nearly input-independent channel charge. The model takes the sampled value against input from the assembled front end.
-     - Rows conversion, model_agreement_mean and model_agreement_max (the model is not built yet).
+     - Rows conversion, model_agreement_mean and model_agreement_max. The model takes the held value against input from its front-end transient.
    * - F4
      - The offset bisection searched only +-16 mV, so a sample with a large offset gave no figure instead of a value.
      - minor
@@ -158,8 +158,8 @@ The first cut of the whole converter was read as netlists and waveforms, run on 
    * - F6
      - The hold droop bench holds a plate at 0 V for 750 ns, while in a conversion the plate leaves its sampled level at the first DAC move 71 ns later, so the bench overstates droop about ten times.
      - minor
-     - hold_droop is kept as it is. The sampler bench also prints the droop up to the first DAC move with the plates moving as in a conversion, for the model.
-     - Project row hold_droop. The sampler bench's droop to the first DAC move.
+     - Superseded by F17. Droop is judged in a conversion, and the static figure is printed without a row.
+     - Project row hold_droop (droop in a conversion). sampler bench prints static_droop_lsb.
    * - F7
      - The common-mode sense resistors of the sampler load the 500 ohm source, a 0.1% gain loss and a DC input current.
      - minor
@@ -208,5 +208,70 @@ The first cut of the whole converter was read as netlists and waveforms, run on 
    * - F16
      - A distortion record of 32 phases with real 1 us periods takes 100 to 150 CPU-seconds, over the 1-minute ceiling.
      - minor
-     - 143 ns tracks with holds of about 60 ns at about 460 kHz.
-     - sampler_thd bench time.
+     - 143 ns tracks with holds of about 60 ns at about 460 kHz, and 16 phases since F26.
+     - sampler_thd bench time, listed in signoff/pending while it is over the minute.
+
+Review of the corners and the drawn core
+----------------------------------------
+
+The second landing was read as netlists, layout picture, pending list and crossings, run on a clean clone with an empty HOME, and measured outside CI with DC levels near both ends of the range and a near-Nyquist sine converted on transistors at three corners. The changed plan was then read by one more reviewer, who bisected the drawn comparator's memory and took the switch leakage from single-device operating points. Findings F17 to F21 come from the first reading and F22 to F26 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F17
+     - In hold the sampling NMOS leaks at zero gate-source voltage whenever its input side is near avss, whatever the plate does. At ff_hot, DC levels of -874.5 and +874.1 mV converted about 1 LSB beyond the line through the inner levels.
+     - serious
+     - Each side is a T whose middle node is clamped to vref in hold, so the plate-side NMOS has the plate as its source. Droop is judged in a conversion and the static figure is printed without a row.
+     - sampler bench, project row hold_droop (droop in a conversion, 0.188 LSB at ff_hot) at every corner and at the crossings. The model's droop table.
+   * - F18
+     - The LP threshold after a +450 mV decision was -1.08 to -1.17 mV at ss_cold on the drawn core, so a -1 mV decision came out wrong. cmp_delay tested only the other order.
+     - serious
+     - The latch raises done from its decision to the end of its strobe. The preamplifier's reset closes on rst or done across the pair's drains and outputs, runs the LN configuration while closed and opens 7 to 13 ns after the rising edge (doc/failures.rst).
+     - cmp_offset prints memory_mv, held by the project row comparator_memory at every corner (-0.0019 mV at tt, -0.0022 mV at ss_cold, 0.0001 mV at ff_hot). cmp_delay tests both orders (comparator_delay, 22.8 ns at ss_cold). The crossing ff_hot_wcs now decides in 15.5 ns.
+   * - F19
+     - A sine histogram with random phases has about 0.2 LSB of false DNL at 2^18 samples.
+     - minor
+     - The model's histogram is a coherent sine of 2^20 samples (10487 cycles).
+     - Rows dnl and dnl_typical.
+   * - F20
+     - The mode shift's 3-sigma figure (-0.85 mV against 0.9) is an estimate from 30 samples whose sigma spreads about 13%.
+     - minor
+     - The preamplifier change was checked against a 3-sigma shift near 0.75 mV, the limit unchanged.
+     - Row mode_shift, -0.70 to +0.75 mV at 3 sigma over 30 samples at tt.
+   * - F21
+     - adc_dc took 7.0 to 7.7 CPU-minutes, and saving only the written vectors did not change it.
+     - no fault
+     - None.
+     - None.
+   * - F22
+     - An output reset alone left 0.61 mV of memory on the drawn core at ss_cold, because the idle pair drain recovers over about 34 ns.
+     - serious
+     - The reset also shorts the pair's drains, through two halves drawn as a mirrored pair.
+     - Project row comparator_memory at every corner.
+   * - F23
+     - The model's decks cannot fit 45 CPU-s: the two-mode offset search alone took 47 to 58 CPU-s.
+     - serious
+     - The model runs one front-end transient, cmp_noise and cmp_offset as they are. A run still takes 265 to 361 CPU-s on a loaded machine, over the 60 CPU-s that the plan set.
+     - The model prints cpu_s. .ci/run prints its duration. The overrun is listed in signoff/pending.
+   * - F24
+     - A symmetric T cannot meet both on-resistance and droop, since 200 ohm at ss_cold needs about 11 um a switch and the droop before the first DAC move allows at most 11.2 um.
+     - serious
+     - Asymmetric T: plate-side NMOS 10 um in 1 um fingers, input-side NMOS 24 um, both bootstrapped.
+     - Project rows sampler_on_resistance (176 ohm at ss_cold), sampler_flatness and hold_droop at every corner and at the crossings.
+   * - F25
+     - Half the difference of the two thresholds drops their sign-independent part, about 0.2 mV of LP edge shift at ss_cold.
+     - minor
+     - The model takes both thresholds after a full-scale decision and applies the one that matches the decision before.
+     - Model parameters after_minus and after_plus. Rows dnl and sndr.
+   * - F26
+     - The sampler's distortion record took 31 to 36 CPU-s and grows with the T's second gate.
+     - minor
+     - The record is 16 phases, the shortest that keeps harmonics 2 to 7 on their own bins.
+     - sampler_thd still takes 71 to 89 CPU-s on a loaded machine, listed in signoff/pending.

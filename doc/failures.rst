@@ -368,7 +368,7 @@ With the preamplifier reset only by the logic in c1 and c8, cmp_offset on the ex
 Reset released into the DAC step
 --------------------------------
 
-The first version of that reset opened about 2 ns after the rising edge, while the bench's input was still on its way from -450 mV to the trial level. The released preamplifier swung to -65 mV and recovered with a time constant of about 13 ns on the drawn core, and the memory read 1.49 mV at ss_cold. The reset now opens late, through a NOR whose pull-up is a pair of 0.3 um by 1.5 um PMOS. With the drawn wiring on its output it opens 7.2 ns after the edge at ff_hot, 8.9 ns at tt, 12.6 ns at ss_cold and 14.3 ns at ss with 1.08 V and 85 C.
+The first version of that reset opened about 2 ns after the rising edge, while the bench's input was still on its way from -450 mV to the trial level. The released preamplifier swung to -65 mV and recovered with a time constant of about 13 ns on the drawn core, and the memory read 1.49 mV at ss_cold. The reset now opens late, through a NOR whose pull-up is a pair of 0.3 um by 2.5 um PMOS. With the drawn wiring on its output it opens 7.2 ns after the edge at ff_hot, 8.7 ns at tt, 12.4 ns at ss_cold and 13.7 ns at ss with 1.08 V and 85 C.
 
 Drain short off the axis
 ------------------------
@@ -378,12 +378,12 @@ Drawn as one device beside the pair, the drain short pushed the drains 12 mV apa
 Pair left off after a full-scale decision
 -----------------------------------------
 
-With the late release, both LP thresholds after a full-scale decision moved to about -2.5 mV at ss_cold against an LP offset of -0.28 mV, and cmp_delay's -1 mV decision after +449 mV came out wrong (dec fell 94 ns after the strobe). While one input sits 225 mV below the other, the pair's common source follows the lower one and falls about 0.2 V. The LP tail (1.4 uA at ss_cold) needs over 40 ns to lift the roughly 300 fF on that node, so the pair was still off at the next strobe and the latch decided by its own offset. The four LN tail units now also run while the reset is closed. On the drawn core the thresholds after a -450 mV and a +450 mV decision read -0.287 and -0.258 mV at ss_cold against an LP offset of -0.159 mV, a memory of -0.014 mV, and both cmp_delay orders decide in 22.7 ns or less. The LP tail at the D1 strobe is then 2.4% below its settled value at ss_cold (0.28% before), inside the 5% row.
+With the late release, both LP thresholds after a full-scale decision moved to about -2.5 mV at ss_cold against an LP offset of -0.28 mV, and cmp_delay's -1 mV decision after +449 mV came out wrong (dec fell 94 ns after the strobe). While one input sits 225 mV below the other, the pair's common source follows the lower one and falls about 0.2 V. The LP tail (1.4 uA at ss_cold) needs over 40 ns to lift the roughly 300 fF on that node, so the pair was still off at the next strobe and the latch decided by its own offset. The four LN tail units were then switched onto the pair while the reset was closed (see the next entries for the form that stayed). On the drawn core the thresholds after a -450 mV and a +450 mV decision read -0.287 and -0.258 mV at ss_cold against an LP offset of -0.159 mV, a memory of -0.014 mV, and both cmp_delay orders decide in 22.7 ns or less. The LP tail at the D1 strobe is then 2.4% below its settled value at ss_cold (0.28% before), inside the 5% row.
 
 Offset search run time
 ----------------------
 
-A c1 to c9 transient of the extracted core takes 25 to 30 CPU-seconds at tt and ss_cold, so a search of 8 to 11 runs took 3.5 to 4.5 minutes. A relative tolerance of 1e-3 in the deck halved it, and at ss_cold the four thresholds moved by 20 uV or less against 1e-4.
+A c1 to c9 transient of the extracted core takes 25 to 37 CPU-seconds at tt and ss_cold, so a search of 8 to 13 runs took 3.5 to 6 minutes. A relative tolerance of 1e-3 halved it, and at ss_cold the four thresholds moved by 20 uV or less against 1e-4, but one of 30 mismatch samples at tt and one model run at ss_cold then stopped with a time step too small on avdd during a regeneration, and signoff voids such a run. The deck keeps reltol at 1e-4 and takes KLU and a charge tolerance of 1e-15 instead, which brought a run from 37 to 22 CPU-s at tt with the same thresholds. cmp_offset and the model stay over their CPU ceilings, as signoff/pending lists.
 
 Model droop read from settling tails
 ------------------------------------
@@ -447,3 +447,24 @@ Sampler benches over their CPU minute
 -------------------------------------
 
 The first droop bench, with six conversions, five on-resistance windows and the plate-capacitance sampler beside the device under test, took 155 to 178 CPU-seconds. Time points crowd at the sampling edges, about 150 for a falling edge and 100 for a rising one, and the array's 108 transistors cost as much per iteration as the sampler. The bench now measures the plate capacitance in a separate short transient, converts three levels, and reads two on-resistance levels a side in each of three windows, with the on-resistance taken against the measured source current so that a 20 ns step suffices. Both gates also rise together, which saves one transition each track. It takes 52 to 58 CPU-seconds. The 32-phase distortion record took 140 to 179 CPU-seconds at ss_cold, and the 16-phase record at the same 461.5 kHz takes 71 to 89 CPU-seconds (fewer phases cannot keep harmonics 2 to 7 on bins of their own), which is still over the minute. A 3 ns maximum step in place of 10 ns took 101 against 91 CPU-seconds at tt, with thd_db within 0.05 dB.
+
+Reset boost from the tail units alone
+-------------------------------------
+
+The first boost switched the four LN tail units onto the pair while the reset was closed, with the LP loads left alone. The outputs' common mode then rose from about 0.2 V to 0.58 V at ss_cold, the output short (0.3 um, gate at avdd) no longer held the outputs together, and after the release the common mode fell to 0.1 V before the strobe. The reset now switches in the whole LN configuration (tail units and loads), which keeps the common mode within a few millivolts of LP while it is closed.
+
+LN units switched off kicked vbp
+--------------------------------
+
+With the LN units switched off in LP, their drains rose to avdd at every release and fell back at every reset. The kick moved vbp by 13 mV after an ordinary decision and by 22 mV after a full-scale one at ss_cold, and vbp took over 20 ns to recover, so the LP tail was still short at the strobe. After a full-scale decision the preamplifier output at the strobe was then only 52 to 62% of its value after a small one (a 2 mV input at ss_cold), which multiplies the latch offset. A weak PMOS (0.3 um by 1.5 um) now takes the LN units' current in LP and holds their drains within about 50 mV of their LN level. With the release pull-up lengthened from 1.5 um to 2.5 um, the ratio reads 0.87 and 0.75 at ss_cold, 0.95 and 0.98 at tt and 0.98 and 1.04 at ff_hot. Longer pull-ups (4 um) lowered it again, because the preamplifier then had less time to settle before the strobe. Moving the pair's well from its common source to avdd, which would take the well off that node, left the drawn quad's well without a tap and was not pursued.
+
+DNL at the MSB transition at ff_hot
+-----------------------------------
+
+The model over 10 mismatch samples at ff_hot read 0.951 LSB in sample 3 and 0.890 LSB in sample 6 against the 0.9 LSB row, at code 512. Replayed from that run's parameters, sample 3 reads 0.31 LSB with binary bit steps and 0.68 LSB with the LN offset set equal to the LP one, so the array's MSB step at ff_hot (whose systematic part the dac_common_mode row sees) and that sample's mode shift of +0.46 mV add up. The row stays open in signoff/pending.
+
+Whole-converter benches over their time-outs
+--------------------------------------------
+
+With make duty running beside a full signoff run on 8 cores, adc_dc did not finish within its 30 minutes at any corner and power at ss_cold not within its 10, although both ran within them before the sampler became a T. The time-outs of the whole-converter, comparator and model benches were raised (adc_dc 60, wake 40, power 30, sleep 20, cmp_offset 20, model 30 and agreement 60 minutes). Their CPU times stay listed against the plan's ceilings.
+

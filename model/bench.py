@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from model import blocks, converter
+from model.code_records import write_codes
 from model.linearity import code_density
 from model.records import RecordError
 from model.spectrum import sine_figures
@@ -70,6 +71,13 @@ def histogram_sine(parameters, samples=HISTOGRAM_SAMPLES, cycles=HISTOGRAM_CYCLE
     return converter.Sine(HISTOGRAM_OVERDRIVE * span / 2, cycles, samples, offset=(first + last) / 2)
 
 
+def write_linearity(path, density):
+    """DNL and INL of each interior code, a line each, for the datasheet's plots."""
+    lines = ["code dnl_lsb inl_lsb"]
+    lines += [f"{code} {dnl:.5f} {inl:.5f}" for code, dnl, inl in zip(density.codes, density.dnl, density.inl)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", help="run folder of the block decks (default: $SIGNOFF_DIR)")
@@ -90,13 +98,16 @@ def main(argv=None):
 
         # near-Nyquist sine for SNDR, SFDR and ENOB
         sine = converter.Sine(FULL_SCALE * 10 ** (SINE_LEVEL_DB / 20), SINE_CYCLES, SINE_SAMPLES)
-        figures = sine_figures(converter.convert(sine, parameters, rng), sine.volts())
+        codes = converter.convert(sine, parameters, rng)
+        figures = sine_figures(codes, sine.volts())
+        write_codes(Path(folder) / "sine_codes.txt", codes, sine.volts())
         print(f"sine of {sine.frequency / 1e3:.3f} kHz at {SINE_LEVEL_DB} dBFS, {SINE_SAMPLES} samples, "
               f"largest spur on bin {figures.spur_bin}")
 
         # code histogram of a sine over the full scale for DNL and INL
         sine = histogram_sine(parameters)
         density = code_density(converter.convert(sine, parameters, rng))
+        write_linearity(Path(folder) / "linearity.txt", density)
         print(f"histogram of {HISTOGRAM_SAMPLES} samples at {sine.frequency / 1e3:.3f} kHz: "
               f"largest |DNL| at code {density.worst_dnl_code}, largest |INL| at code {density.worst_inl_code}")
     except (blocks.BlockError, converter.ParameterError, RecordError) as error:
