@@ -461,10 +461,43 @@ With the LN units switched off in LP, their drains rose to avdd at every release
 DNL at the MSB transition at ff_hot
 -----------------------------------
 
-The model over 10 mismatch samples at ff_hot read 0.951 LSB in sample 3 and 0.890 LSB in sample 6 against the 0.9 LSB row, at code 512. Replayed from that run's parameters, sample 3 reads 0.31 LSB with binary bit steps and 0.68 LSB with the LN offset set equal to the LP one, so the array's MSB step at ff_hot (whose systematic part the dac_common_mode row sees) and that sample's mode shift of +0.46 mV add up. The row stays open in signoff/pending.
+The model over 10 mismatch samples at ff_hot read 0.951 LSB in sample 3 and 0.890 LSB in sample 6 against the 0.9 LSB row, at code 512. Replayed from that run's parameters, sample 3 reads 0.31 LSB with binary bit steps and 0.68 LSB with the LN offset set equal to the LP one, so the array's MSB step at ff_hot (whose systematic part the dac_common_mode row sees) and that sample's mode shift of +0.46 mV add up.
+
+The comparator changes recorded above (the reset after each decision, and the LN units kept running in LP) removed the 1.63 LSB of ss_cold sample 2 and left ff_hot sample 3 at 0.951 LSB. The third attempt was on the array. Over the 30 samples of that run, bit 8's step measured 256.23, 256.22 and 256.55 times the lower bits' unit at tt, ss_cold and ff_hot (the means of each corner's 10 samples; 256.23 without mismatch at tt), and bit 7's 128.07, 128.07 and 128.17. The array bench found the same excess, which grows with the step, and traced it to the charge of the preamplifier's input pair. One eight-square plate of each half of bit 8 is now 0.38 square smaller (4.5 um by 4.515 um), halfway between the ss_cold and ff_hot excess, and one of each half of bit 7 0.12 square smaller. The model, run again on those samples' block decks with the new array:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - dnl_lsb before
+     - dnl_lsb after
+     - sndr_db after
+   * - ff_hot sample 3
+     - 0.951
+     - 0.690
+     - 60.42
+   * - ff_hot sample 6
+     - 0.890
+     - 0.622
+     - 60.07
+   * - ss_cold sample 4
+     - 0.56
+     - 0.371
+     - 60.63
+   * - tt without mismatch (dnl_typical)
+     - 0.292
+     - 0.086
+     - 61.04
+
+cdac_steps at tt, run on that corner's deck with the new array, read a largest step error of 0.050% (0.148% before) and 0.010 LSB (0.142 LSB before). The rows over all samples are judged in CI.
 
 Whole-converter benches over their time-outs
 --------------------------------------------
 
 With make duty running beside a full signoff run on 8 cores, adc_dc did not finish within its 30 minutes at any corner and power at ss_cold not within its 10, although both ran within them before the sampler became a T. The time-outs of the whole-converter, comparator and model benches were raised (adc_dc 60, wake 40, power 30, sleep 20, cmp_offset 20, model 30 and agreement 60 minutes). Their CPU times stay listed against the plan's ceilings.
 
+
+CI over its CPU budget
+----------------------
+
+The whole signoff run of signoff/sar.toml took 505 CPU-minutes on 8 cores with make duty beside it, and the CI run of the previous release 5193 s of wall time, against about 200 CPU-minutes and 30 minutes. Most of it is the comparator's offset search: cmp_offset runs at 33 points (30 mismatch samples and three corners) and the model runs the same deck at 31 (30 samples and tt), each a search of 9 to 13 transients of the extracted core over clocks c1 to c9. One such transient at tt, profiled with rusage on a quiet machine, took 2660 accepted and 960 rejected time points, 12168 Newton iterations and 20 CPU-s, of which 17.3 s were device loading (129 PSP devices), 1.3 s factoring and 0.35 s solving. The time points fall in clusters at every clock edge, reset release and regeneration, about 300 a period. Solver options, each on the same transient, gave the same decision, and the preamplifier output before the strobe moved by under 0.3 uV except with trap (3.1 uV): trtol=30 (2189 points, 17.4 CPU-s), reltol=2e-4 (2190 points, 18.3 CPU-s), method=trap (2058 points, 16.6 CPU-s), vntol=10 uV with abstol=0.1 nA (2661 points, 16.2 CPU-s), itl4=30 (no change). These runs were made side by side, so their CPU times are within about 20% of each other and of the first. None halves the time, and the search already needs about log2 of its range over its resolution in runs, so the budget is not met by the solver. It would need fewer comparator decks over the samples, which the locked rows' sample counts set, or a shorter comparator deck. It stays open in signoff/pending as ci_cpu.
