@@ -44,41 +44,10 @@ X1 top bottom cdac_plate64
 X2 top bottom cdac_plate64
 .ends cdac_plate128
 
-* Trimmed groups of bits 8 and 7
-* With the sampler and the comparator on the plates, the model's measured bit steps
-* put bit 8 at 256.23 of the lower bits' unit at tt, 256.22 at ss_cold and 256.55 at
-* ff_hot, and bit 7 at 128.07, 128.07 and 128.17 (means of 10 mismatch samples), so
-* the code 512 is wide by that much. The excess grows with the step, as the charge
-* that the preamplifier's input pair draws in a large step does (dac_common_mode row);
-* that cause was not isolated. One eight-square plate of each group is cut, by 0.38
-* square in bit 8 (halfway between the ss_cold and ff_hot excess) and by 0.12 square
-* in bit 7.
-.subckt cdac_plate8_bit8 top bottom
-* 7.62 squares: 4.5 um by 4.515 um, area and fringe as for cdac_plate8
-XC1 top bottom cap_cmim w=4.5u l=4.515u
-.ends cdac_plate8_bit8
-
-.subckt cdac_plate8_bit7 top bottom
-* 7.88 squares: 4.5 um by 4.675 um
-XC1 top bottom cap_cmim w=4.5u l=4.675u
-.ends cdac_plate8_bit7
-
-.subckt cdac_bit8 top bottom
+.subckt cdac_plate256 top bottom
 X1 top bottom cdac_plate128
-X2 top bottom cdac_plate64
-X3 top bottom cdac_plate32
-X4 top bottom cdac_plate16
-X5 top bottom cdac_plate8
-X6 top bottom cdac_plate8_bit8
-.ends cdac_bit8
-
-.subckt cdac_bit7 top bottom
-X1 top bottom cdac_plate64
-X2 top bottom cdac_plate32
-X3 top bottom cdac_plate16
-X4 top bottom cdac_plate8
-X5 top bottom cdac_plate8_bit7
-.ends cdac_bit7
+X2 top bottom cdac_plate128
+.ends cdac_plate256
 
 * Bottom-plate driver on the reference
 * Inputs swing to dvdd, above vref, which only turns the PMOS harder off.
@@ -89,7 +58,7 @@ XMN out in avss avss sg13_lv_nmos w={wn} l=0.13u ng=1
 
 .subckt cdac vref avss topp topn up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 
-* Bit 8, 256 squares a half, less the trim
+* Bit 8, 256 squares a half
 * Drivers shrink with the plate down to minimum width. They scale with the
 * plate from a 1 um PMOS that settled bit 8 of a 2.2 pF array in 11 ns at
 * ss_cold; wider drivers would only add leakage on vref.
@@ -99,22 +68,22 @@ XDPB8 vref avss upi8 pb8 cdac_inverter wp=2u wn=0.8u
 XDNA8 vref avss up8 na8 cdac_inverter wp=2u wn=0.8u
 XDNB8I vref avss dn8 dni8 cdac_inverter wp=0.6u wn=0.25u
 XDNB8 vref avss dni8 nb8 cdac_inverter wp=2u wn=0.8u
-XCPA8 topp pa8 cdac_bit8
-XCPB8 topp pb8 cdac_bit8
-XCNA8 topn na8 cdac_bit8
-XCNB8 topn nb8 cdac_bit8
+XCPA8 topp pa8 cdac_plate256
+XCPB8 topp pb8 cdac_plate256
+XCNA8 topn na8 cdac_plate256
+XCNB8 topn nb8 cdac_plate256
 
-* Bit 7, 128 squares a half, less the trim
+* Bit 7
 XDPA7 vref avss dn7 pa7 cdac_inverter wp=1u wn=0.4u
 XDPB7I vref avss up7 upi7 cdac_inverter wp=0.3u
 XDPB7 vref avss upi7 pb7 cdac_inverter wp=1u wn=0.4u
 XDNA7 vref avss up7 na7 cdac_inverter wp=1u wn=0.4u
 XDNB7I vref avss dn7 dni7 cdac_inverter wp=0.3u
 XDNB7 vref avss dni7 nb7 cdac_inverter wp=1u wn=0.4u
-XCPA7 topp pa7 cdac_bit7
-XCPB7 topp pb7 cdac_bit7
-XCNA7 topn na7 cdac_bit7
-XCNB7 topn nb7 cdac_bit7
+XCPA7 topp pa7 cdac_plate128
+XCPB7 topp pb7 cdac_plate128
+XCNA7 topn na7 cdac_plate128
+XCNB7 topn nb7 cdac_plate128
 
 * Bit 6
 XDPA6 vref avss dn6 pa6 cdac_inverter wp=0.5u wn=0.2u

@@ -461,35 +461,37 @@ With the LN units switched off in LP, their drains rose to avdd at every release
 DNL at the MSB transition at ff_hot
 -----------------------------------
 
-The model over 10 mismatch samples at ff_hot read 0.951 LSB in sample 3 and 0.890 LSB in sample 6 against the 0.9 LSB row, at code 512. Replayed from that run's parameters, sample 3 reads 0.31 LSB with binary bit steps and 0.68 LSB with the LN offset set equal to the LP one, so the array's MSB step at ff_hot (whose systematic part the dac_common_mode row sees) and that sample's mode shift of +0.46 mV add up.
+The model over 10 mismatch samples at ff_hot read 0.951 LSB in sample 3 and 0.890 LSB in sample 6 against the 0.9 LSB row, at code 512. Replayed from that run's parameters, sample 3 reads 0.31 LSB with binary bit steps and 0.68 LSB with the LN offset set equal to the LP one, so the array's MSB step at ff_hot (whose systematic part the dac_common_mode row sees) and that sample's mode shift of +0.46 mV add up. That MSB step turned out to be the model's own, as follows.
 
-The comparator changes recorded above (the reset after each decision, and the LN units kept running in LP) removed the 1.63 LSB of ss_cold sample 2 and left ff_hot sample 3 at 0.951 LSB. The third attempt was on the array. Over the 30 samples of that run, bit 8's step measured 256.23, 256.22 and 256.55 times the lower bits' unit at tt, ss_cold and ff_hot (the means of each corner's 10 samples; 256.23 without mismatch at tt), and bit 7's 128.07, 128.07 and 128.17. The array bench found the same excess, which grows with the step, and traced it to the charge of the preamplifier's input pair. One eight-square plate of each half of bit 8 is now 0.38 square smaller (4.5 um by 4.515 um), halfway between the ss_cold and ff_hot excess, and one of each half of bit 7 0.12 square smaller. The model, run again on those samples' block decks with the new array:
+The comparator changes recorded above (the reset after each decision, and the LN units kept running in LP) removed the 1.63 LSB of ss_cold sample 2 and left ff_hot sample 3 at 0.951 LSB. The third attempt was on the array, and it found a fault of the model instead. Over the 30 samples of that run, the model's bit 8 step measured 256.23, 256.22 and 256.55 times the lower bits' unit at tt, ss_cold and ff_hot (the means of each corner's 10 samples), and bit 7 128.07, 128.07 and 128.17. One eight-square plate of each half of bit 8 was cut by 0.38 square and one of bit 7 by 0.12 square. The model then read 0.690 LSB at ff_hot sample 3, 0.622 at sample 6 and 0.077 at tt without mismatch, and the CI run of that array met the dnl row at 0.690 LSB. But adc_dc's code error rose from 0.20 to 0.42 LSB at tt, 0.19 to 0.40 at ss_cold and 0.21 to 0.41 at ff_hot, with the upper half of the transfer moved up against the lower half by 0.5 to 1 code.
+
+A whole-converter transient on transistors (the adc_dc deck with the extracted core) then converted +0.5 LSB and -0.5 LSB at each corner and read the plate difference before every decision. Taken as a conversion moves them, bit 8's step is 256 units within -0.025 to +0.011 with the first array, and 0.26 to 0.29 units short with the trimmed one; bit 7's is 128.04 to 128.14. The model's front-end deck had moved each half-bit alone from a plate difference of 0 V, so each step carried the charge that the comparator's input pair draws at the far end, which grows with the step. In a conversion the plates end near 0 V after every bit, and that charge, which depends on the plate difference alone, cancels. The trim was withdrawn. The front-end deck now moves each half-bit together with the other direction's halves of every lower bit, so each set ends within an LSB of its start, and the model solves each half-bit's step from those moves (tests/test_front_end.py). On the first array and the same block decks of the earlier run:
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - dnl_lsb before
-     - dnl_lsb after
-     - sndr_db after
+     - dnl_lsb, steps from 0 V
+     - dnl_lsb, steps as a conversion moves them
+     - sndr_db
    * - ff_hot sample 3
      - 0.951
-     - 0.690
-     - 60.42
+     - 0.399
+     - 60.69
    * - ff_hot sample 6
      - 0.890
-     - 0.622
-     - 60.07
+     - 0.277
+     - 60.87
    * - ss_cold sample 4
      - 0.56
-     - 0.371
-     - 60.63
+     - 0.307
+     - 60.80
    * - tt without mismatch (dnl_typical)
      - 0.292
-     - 0.086
-     - 61.04
+     - 0.052
+     - 60.99
 
-cdac_steps at tt, run on that corner's deck with the new array, read a largest step error of 0.050% (0.148% before) and 0.010 LSB (0.142 LSB before). The rows over all samples are judged in CI.
+The model's bit steps without mismatch at tt are now binary within 0.001 of the unit, as the transistor conversion reads them within 0.006 for bit 8. The front-end transient grew by 18 half-clock windows, from 56 to 67 CPU-s to 82 to 90 CPU-s.
 
 Whole-converter benches over their time-outs
 --------------------------------------------

@@ -95,7 +95,7 @@ def schedule():
     holds at either end of the range step the input sides through DROOP_LEVELS with the
     plates at their sampled level and after the bit 8 move, and at +0.9 V after all nine
     a-halves have moved, for the droop rates. The hold at 0 V moves every half-bit once,
-    for the bit steps.
+    each with the other direction's halves of the lower bits, for the bit steps.
     """
     plan = Schedule()
     plan.sources["sample"] = Source("{dvdd}")
@@ -157,16 +157,42 @@ def schedule():
     edge = track(time, 0.225, 0.675)
     edge = track(edge + SHORT_HOLD, 0.675, 0.225)
 
-    # every half-bit once from a sample at 0 V, each read half a clock after its move
+    # From a sample at 0 V, each half-bit moves together with the other direction's halves
+    # of every lower bit, so that the plates end within an LSB of where they started, as in
+    # a conversion. The charge that the comparator's input pair draws depends on the plate
+    # difference alone, so it cancels between the two ends. A half-bit moved alone from 0 V
+    # would carry that charge, which the lower bits do not return: on transistors bit 8
+    # then read 0.2 to 0.55 of an LSB wider than a conversion moves it. Each set is read
+    # half a clock after its move and released for half a clock before the next.
     edge = track(edge + SHORT_HOLD, COMMON_MODE, COMMON_MODE)
     time = edge + READ_DELAY
     for bit in BITS:
         for direction in ("dn", "up"):
-            plan.logic(f"{direction}{bit}", time, True)
+            other = "up" if direction == "dn" else "dn"
+            moved = [f"{direction}{bit}"] + [f"{other}{lower}" for lower in range(bit)]
+            for name in moved:
+                plan.logic(name, time, True)
             plan.steps.append((bit, direction, time - 1e-9, time + STEP_WINDOW))
-            time += STEP_WINDOW + 1e-9
+            for name in moved:
+                plan.logic(name, time + STEP_WINDOW + 1e-9, False)
+            time += 2 * (STEP_WINDOW + 1e-9)
     plan.stop = time
     return plan
+
+
+def half_bit_steps(sets):
+    """Step of each half-bit alone, from the moves of the sets that the schedule moves together.
+
+    The set of half-bit k in one direction holds the other direction's halves of bits k-1 to
+    0 as well, so its move less theirs is its own step, solved from bit 0 upwards.
+    """
+    steps = {key: np.zeros(9) for key in sets}
+    for bit in range(9):
+        for side in "pn":
+            for direction, other in (("dn", "up"), ("up", "dn")):
+                lower = steps[f"step_{side}_{other}"][:bit].sum()
+                steps[f"step_{side}_{direction}"][bit] = sets[f"step_{side}_{direction}"][bit] - lower
+    return steps
 
 
 def read(path):
@@ -277,11 +303,12 @@ def analyse(path, plan):
         found[f"plate_capacitance_{side}"] = (float(np.median(current / rate)), "F")
     found["track_levels"] = (RAMP_LEVELS.copy(), "V")
 
-    # bit steps on each plate, read half a clock after the move as its decision sees them
-    steps = {key: np.zeros(9) for key in ("step_p_dn", "step_n_dn", "step_p_up", "step_n_up")}
+    # moves of each set on each plate, read half a clock after the move as its decision sees them
+    sets = {key: np.zeros(9) for key in ("step_p_dn", "step_n_dn", "step_p_up", "step_n_up")}
     for bit, direction, before, after in plan.steps:
         for side, plate, _, _ in sides:
-            steps[f"step_{side}_{direction}"][bit] = value(time, waves[plate], after) - value(time, waves[plate], before)
+            sets[f"step_{side}_{direction}"][bit] = value(time, waves[plate], after) - value(time, waves[plate], before)
+    steps = half_bit_steps(sets)
     for key, moved in steps.items():
         toward = -1 if key in ("step_p_dn", "step_n_up") else 1
         if np.any(toward * moved <= 0):

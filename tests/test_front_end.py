@@ -37,3 +37,21 @@ def test_droop_table_is_bilinear_and_held_at_its_edges():
     rate = front_end.droop_rate(inputs, plates, table, input_level, plate_level)
     x, y = np.clip(input_level, 0, 0.9), np.clip(plate_level, 0, 0.9)
     assert rate == pytest.approx(3 * y + 7 * x + 5 * x * y, abs=1e-12)
+
+
+def test_half_bit_steps_are_solved_from_the_sets():
+    # unequal half-bit steps on each plate and direction, with a bit 8 that is 0.5 LSB wide
+    units = 2.0 ** np.arange(9) * 1.7e-3
+    truth = {"step_p_dn": -units * 1.001, "step_p_up": units * 0.998, "step_n_dn": units * 1.003, "step_n_up": -units * 0.997}
+    truth["step_p_dn"][8] -= 0.5 * 1.7e-3
+    sets = {}
+    for side in "pn":
+        for direction, other in (("dn", "up"), ("up", "dn")):
+            own, lower = truth[f"step_{side}_{direction}"], truth[f"step_{side}_{other}"]
+            sets[f"step_{side}_{direction}"] = np.array([own[bit] + lower[:bit].sum() for bit in range(9)])
+    print("solving the half-bit steps from the moves of the sets, bit 8 of the p plate 0.5 LSB wide")
+    solved = front_end.half_bit_steps(sets)
+    for key, steps in truth.items():
+        assert solved[key] == pytest.approx(steps, abs=1e-12), key
+    # the set of bit 8 alone ends within a few LSB of its start, not 440 mV away
+    assert abs(sets["step_p_dn"][8]) < 5 * 1.7e-3
