@@ -493,6 +493,8 @@ A whole-converter transient on transistors (the adc_dc deck with the extracted c
 
 The model's bit steps without mismatch at tt are now binary within 0.001 of the unit, as the transistor conversion reads them within 0.006 for bit 8. The front-end transient grew by 18 half-clock windows, from 56 to 67 CPU-s to 82 to 90 CPU-s.
 
+The CI run of this change (commit 5cca6db, clean clone, 6139 s) met dnl at 0.465 LSB (ff_hot sample 10) and sndr at 60.36 dB, with dnl_typical 0.070 LSB. model_agreement_mean rose from 0.19 to 0.63 LSB and the largest difference stayed at 1 LSB. The model's codes are one above the transistors' at the five highest of the sixteen levels and one below at five of the eight lowest, so its gain is about 0.2% above theirs. The per-bit steps read from 0 V had carried part of the input pair's charge at the plate's far end, which partly stood in for the charge that the pair holds at the sampled level. The model has no term for that charge, and this cause was not isolated. The planted half-size a-half of bit 7, run outside CI with signoff sim on the model's 31 runs, read dnl 33.8 to 34.4 LSB in all 30 samples and dnl_typical 34.16 LSB.
+
 Whole-converter benches over their time-outs
 --------------------------------------------
 
@@ -502,4 +504,4 @@ With make duty running beside a full signoff run on 8 cores, adc_dc did not fini
 CI over its CPU budget
 ----------------------
 
-The whole signoff run of signoff/sar.toml took 505 CPU-minutes on 8 cores with make duty beside it, and the CI run of the previous release 5193 s of wall time, against about 200 CPU-minutes and 30 minutes. Most of it is the comparator's offset search: cmp_offset runs at 33 points (30 mismatch samples and three corners) and the model runs the same deck at 31 (30 samples and tt), each a search of 9 to 13 transients of the extracted core over clocks c1 to c9. One such transient at tt, profiled with rusage on a quiet machine, took 2660 accepted and 960 rejected time points, 12168 Newton iterations and 20 CPU-s, of which 17.3 s were device loading (129 PSP devices), 1.3 s factoring and 0.35 s solving. The time points fall in clusters at every clock edge, reset release and regeneration, about 300 a period. Solver options, each on the same transient, gave the same decision, and the preamplifier output before the strobe moved by under 0.3 uV except with trap (3.1 uV): trtol=30 (2189 points, 17.4 CPU-s), reltol=2e-4 (2190 points, 18.3 CPU-s), method=trap (2058 points, 16.6 CPU-s), vntol=10 uV with abstol=0.1 nA (2661 points, 16.2 CPU-s), itl4=30 (no change). These runs were made side by side, so their CPU times are within about 20% of each other and of the first. None halves the time, and the search already needs about log2 of its range over its resolution in runs, so the budget is not met by the solver. It would need fewer comparator decks over the samples, which the locked rows' sample counts set, or a shorter comparator deck. It stays open in signoff/pending as ci_cpu.
+The whole signoff run of signoff/sar.toml took 505 CPU-minutes on 8 cores with make duty beside it, and the CI run of the previous release 5193 s of wall time, against about 200 CPU-minutes and 30 minutes. Most of it is the comparator's offset search: cmp_offset runs at 33 points (30 mismatch samples and three corners) and the model runs the same deck at 31 (30 samples and tt), each a search of 9 to 13 transients of the extracted core over clocks c1 to c9. One such transient at tt, profiled with rusage on a quiet machine, took 2660 accepted and 960 rejected time points, 12168 Newton iterations and 20 CPU-s, of which 17.3 s were device loading (129 PSP devices), 1.3 s factoring and 0.35 s solving. The time points fall in clusters at every clock edge, reset release and regeneration, about 300 a period. Solver options, each on the same transient, gave the same decision, and the preamplifier output before the strobe moved by under 0.3 uV except with trap (3.1 uV): trtol=30 (2189 points, 17.4 CPU-s), reltol=2e-4 (2190 points, 18.3 CPU-s), method=trap (2058 points, 16.6 CPU-s), vntol=10 uV with abstol=0.1 nA (2661 points, 16.2 CPU-s), itl4=30 (no change). These runs were made side by side, so their CPU times are within about 20% of each other and of the first. None halves the time, and the search already needs about log2 of its range over its resolution in runs, so the budget is not met by the solver. It would need fewer comparator decks over the samples, which the locked rows' sample counts set, or a shorter comparator deck. In the CI run of commit 5cca6db (6139 s, of which 5771 s in the spec check), signoff ran the benches in the order of the rows. The agreement bench, whose transistor half is one transient of 35 to 39 minutes in the two CI runs of 8446fb9 and 5cca6db, therefore started after the model's 31 runs and was the only bench of the run for about its last 20 minutes. In the second of these runs the model's fault run (signoff sim on six cores) ran beside it for its last 25 minutes. It stays open in signoff/pending as ci_cpu.

@@ -4,28 +4,28 @@ hydel-sar is a 10-bit, 1 MS/s fully differential SAR ADC hard macro on IHP SG13G
 
 ## Key parameters
 
-Minimum, typical and maximum are taken over the three corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives), and over mismatch where a run has samples. Every figure comes from the signoff run of signoff/sar.toml recorded in the README. The level says what was simulated: "model" is the converter model fed by block runs at the same corner and sample, "extracted core" is a transistor run with the comparator and bias extracted from their layout and the sampler and array as schematics, and "extracted" is the drawn comparator alone.
+Minimum, typical and maximum are taken over the three corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives), and over mismatch where a run has samples. Every figure comes from the signoff run of signoff/sar.toml in the CI run recorded in the README (clean clone, 6139 s). Typical is tt, and for the model rows tt without mismatch (the dnl_typical run); the model's 31 runs are 10 mismatch samples at each corner and that one. The level says what was simulated: "model" is the converter model fed by block runs at the same corner and sample, "extracted core" is a transistor run with the comparator and bias extracted from their layout and the sampler and array as schematics, and "extracted" is the drawn comparator alone.
 
 | Parameter | Min | Typ | Max | Unit | Run and level |
 |---|---|---|---|---|---|
 | Resolution | | 10 | | bit | |
 | Conversion rate | | 1 | | MS/s | 14 MHz clock, 14 clocks a conversion |
-| Full-scale range, differential | 1.750 | 1.759 | 1.763 | Vpp | model's transitions 0/1 to 1022/1023, 30 runs; model |
-| SNDR, -0.5 dBFS at 490 kHz | 58.9 | 60.6 | 61.1 | dB | model, 10 mismatch samples a corner (min at ff_hot) |
-| SFDR, the same sine | 69.2 | 76.8 | 81.3 | dB | model, 30 runs |
-| ENOB | 9.50 | 9.78 | 9.85 | bit | model, 30 runs |
-| DNL, largest magnitude | 0.15 | 0.29 | 0.95 | LSB | model; typ at tt without mismatch, max at ff_hot sample 3 (open, see below) |
-| INL, largest magnitude | 0.21 | 0.38 | 0.88 | LSB | model, 30 runs |
+| Full-scale range, differential | 1.743 | 1.757 | 1.761 | Vpp | model's transitions 0/1 to 1022/1023, 31 runs; model |
+| SNDR, -0.5 dBFS at 490 kHz | 60.4 | 61.0 | 61.1 | dB | model, 10 mismatch samples a corner (min at ff_hot sample 10) |
+| SFDR, the same sine | 70.8 | 81.2 | 84.9 | dB | model, 31 runs |
+| ENOB | 9.73 | 9.84 | 9.85 | bit | model, 31 runs |
+| DNL, largest magnitude | 0.07 | 0.07 | 0.46 | LSB | model, 31 runs; max at ff_hot sample 10 |
+| INL, largest magnitude | 0.12 | 0.12 | 0.54 | LSB | model, 31 runs |
 | Comparator noise, LN mode | 164.8 | | 176.7 | uV rms | cmp_noise, estimate from .noise; extracted core |
 | Comparator noise, LP mode | 280 | | 326 | uV rms | cmp_noise, estimate from .noise; extracted core |
 | Comparator offset, 3 sigma | -3.63 | | +3.89 | mV | cmp_offset, 30 samples at tt; extracted |
 | Mode shift (LN less LP offset), 3 sigma | -0.70 | | +0.75 | mV | cmp_offset, 30 samples at tt; extracted |
-| Analog power at 1 MS/s | | 26.0 | 45.7 | uW | power bench at tt and ff_hot; extracted core |
+| Analog power at 1 MS/s | 18.3 | 26.0 | 45.7 | uW | power bench at ss_cold, tt and ff_hot; extracted core |
 | Power-down current | 0.002 | 0.008 | 0.29 | uA | sleep bench with the clock running, ss_cold, tt, ff_hot; extracted core |
 | Wake-up to the first settled code | | 1.068 | | us | wake bench, the same at every corner; extracted core |
-| Input load while tracking, each side | 3.98 | 4.40 | 4.79 | pF | model's front end, plate capacitance; schematic array and sampler |
+| Input load while tracking, each side | 3.98 | 4.40 | 4.80 | pF | model's front end, plate capacitance; schematic array and sampler |
 
-The DNL row of the specification (0.9 LSB) is met at tt and ss_cold and missed in one of ten mismatch samples at ff_hot, at the MSB transition. The SNDR row (57 dB) is met in every sample. signoff/pending holds the open rows with their analysis.
+The DNL row of the specification (0.9 LSB) and the SNDR row (57 dB, stretch 59 dB) are met in every sample. The model reads its bit steps as a conversion moves them. A transistor conversion at each corner confirmed that bit 8 moves as 256 units within 0.025 LSB (doc/failures.rst). The model's codes sit one above the transistors' at the five highest of sixteen DC levels and one below at five of the eight lowest (model_agreement_mean 0.63 LSB, max 1 LSB). signoff/pending holds the open rows with their analysis.
 
 ## Pins
 
@@ -58,7 +58,7 @@ After pd falls, the first conversion starts one to two clocks later and tracks i
 
 ## Input range and load
 
-The parasitic capacitance on each top plate (comparator input, sampler and wiring) is seen by the sampled input but not by the DAC steps, so the converter's gain is about 2% high and the full-scale range is 1.750 to 1.763 Vpp. A -0.5 dBFS sine (0.850 V peak) stays inside it at every corner. While tracking, each input sees its array of about 4.4 pF through a T switch of at most 176 ohm (ss_cold), with no DC input current.
+The parasitic capacitance on each top plate (comparator input, sampler and wiring) is seen by the sampled input but not by the DAC steps, so the converter's gain is about 2% high and the full-scale range is 1.743 to 1.761 Vpp in the model. A -0.5 dBFS sine (0.850 V peak) stays inside it at every corner. While tracking, each input sees its array of about 4.4 pF through a T switch of at most 176 ohm (ss_cold), with no DC input current.
 
 ## Power against duty cycle
 
@@ -82,11 +82,11 @@ The plots are made by doc/plots.py from the records of one model run and from ma
 
 ![Spectrum](spectrum.png)
 
-The model's spectrum at ff_hot, mismatch sample 3, the corner with the lowest SNDR.
+The model's spectrum at ff_hot, mismatch sample 10, the run with the lowest SNDR and the largest DNL.
 
 ![DNL and INL](linearity.png)
 
-DNL and INL of the same run from a code histogram of 2^20 samples, with its largest DNL at code 512.
+DNL and INL of the same run from a code histogram of 2^20 samples, with its largest DNL at code 560.
 
 ![Power against duty cycle](duty.png)
 
