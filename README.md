@@ -31,7 +31,7 @@ The top plates carry about 2% of parasitic capacitance outside the array (compar
 
 ## Results
 
-Every figure below is from the `signoff run signoff/sar.toml` of the CI run of this release (.ci/run on a clean clone with an empty HOME, 6139 s on 8 cores), and is the worst over the corners that its row names: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs). The comparator core and the bias are simulated from their extracted layouts in every bench that holds them. The sampler, the array and the converter's top (with its estimated wires between blocks) are schematic, so a whole-converter figure is marked "extracted core". Offset and mode shift are mean and 3 sigma over 30 mismatch samples at tt, and the model rows cover 10 mismatch samples at each corner. Open rows are listed with their reasons in signoff/pending.
+Every figure below is from the `signoff run signoff/sar.toml` of the CI run of commit 5cca6db (.ci/run on a clean clone with an empty HOME, 6139 s on 8 cores; the commits after it change only documents, signoff/pending and the out_of_reach lines of preamp_settling), and is the worst over the corners that its row names: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs). The comparator core and the bias are simulated from their extracted layouts in every bench that holds them. The sampler, the array and the converter's top (with its estimated wires between blocks) are schematic, so a whole-converter figure is marked "extracted core". Offset and mode shift are mean and 3 sigma over 30 mismatch samples at tt, and the model rows cover 10 mismatch samples at each corner. Open rows are listed with their reasons in signoff/pending.
 
 | Row | Limit | Figure | Where | Level | Status |
 |---|---|---|---|---|---|
