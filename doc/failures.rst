@@ -501,6 +501,11 @@ Whole-converter benches over their time-outs
 With make duty running beside a full signoff run on 8 cores, adc_dc did not finish within its 30 minutes at any corner and power at ss_cold not within its 10, although both ran within them before the sampler became a T. The time-outs of the whole-converter, comparator and model benches were raised (adc_dc 60, wake 40, power 30, sleep 20, cmp_offset 20, model 30 and agreement 60 minutes). Their CPU times stay listed against the plan's ceilings.
 
 
+Array bench at its time-out
+---------------------------
+
+The CI run of commit 946393e on the release machine failed with exit code 2 after 5861 s, where the two local CI runs before it (commits 8446fb9 and 5cca6db, clean clones on 8 cores) had passed. Only the tail of that run's output was kept: it ends with signoff/pending and make's error from the signoff target, and does not name the check that failed. In the two local runs, each cdac_steps run took 94 to 108 s of wall time against its 2-minute time-out, and one run alone at tt took 106 CPU-s, so a run only a tenth slower would time out, and a time-out fails the rows. The other benches used at most 73% of their time-outs (agreement, 2615 s of 60 minutes; adc_dc 59%, sampler 49%). The time-outs were raised to at least twice the longest run of a loaded CI run: cdac_steps and sampler 5 minutes, adc_dc and agreement 90. A 2 ns maximum step halved cdac_steps (56 CPU-s at tt) with dac_ratio and dac_common_mode within 0.1%, but dac_settling at ff_hot read 8.23 ns, where the deck's 0.5 ns step reads 8.60 ns and a 0.15 ns step 8.88 ns; a grid of breakpoints every 0.5 ns through bit 8's settling windows with 2 ns elsewhere read 8.18 ns, so the shortfall comes from the steps before the window. The deck keeps its 0.5 ns step, and its CPU time is listed as cdac_steps_cpu, with wake_cpu and power_cpu, which were also over the plan's ceilings and had not been listed.
+
 CI over its CPU budget
 ----------------------
 
