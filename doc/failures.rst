@@ -343,7 +343,7 @@ preamp_settling reads 6.23 ns at ss_cold on the extracted core against 5 ns (4.1
      - the same estimate
      - 4.90, but gain_match 5.65% at ff_hot and bias_startup 107 ns at ss_cold
 
-The 24.5 um output track is only about 2 fF. The rest lies in the devices on the outputs (cascode drain to source 1.0 fF, capacitor terminal to its bottom plate 0.77 fF, latch pair 0.7 fF, switches 0.7 fF) and in the LN capacitor's bottom node, which adds through the capacitor in LP, so about 6 fF is the floor with these devices. A faster LP stage needs more current at the same gain without moving the pair out of weak inversion at ff_hot, which means a flatter bias current over the corners.
+The 24.5 um output track is only about 2 fF. The rest lies in the devices on the outputs (cascode drain to source 1.0 fF, capacitor terminal to its bottom plate 0.77 fF, latch pair 0.7 fF, switches 0.7 fF) and in the LN capacitor's bottom node, which adds through the capacitor in LP, so about 6 fF is the floor with these devices. A faster LP stage needs more current at the same gain without moving the pair out of weak inversion at ff_hot, which means a flatter bias current over the corners. The row keeps its 5 ns limit and carries out_of_reach with three records (doc/attempts/preamp_settling): the first attempt, the third with the second, and the fourth with the fifth.
 
 Bias drawn
 ----------
