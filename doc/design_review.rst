@@ -259,7 +259,7 @@ The second landing was read as netlists, layout picture, pending list and crossi
      - The model's decks cannot fit 45 CPU-s: the two-mode offset search alone took 47 to 58 CPU-s.
      - serious
      - The model runs one front-end transient, cmp_noise and cmp_offset as they are. A run took 246 to 361 CPU-s before its front end grew by about 25 CPU-s to read the bit steps as a conversion moves them, over the 60 CPU-s that the plan set.
-     - The model prints cpu_s. .ci/run prints its duration (6139 s in the CI run of commit 5cca6db). The overruns are listed in signoff/pending (model_cpu, ci_cpu).
+     - The model prints cpu_s. .ci/run prints its duration (6054 s in the CI run of commit 577d138). The overruns are listed in signoff/pending (model_cpu, ci_cpu).
    * - F24
      - A symmetric T cannot meet both on-resistance and droop, since 200 ohm at ss_cold needs about 11 um a switch and the droop before the first DAC move allows at most 11.2 um.
      - serious

@@ -504,9 +504,9 @@ With make duty running beside a full signoff run on 8 cores, adc_dc did not fini
 Array bench at its time-out
 ---------------------------
 
-The CI run of commit 946393e on the release machine failed with exit code 2 after 5861 s, where the two local CI runs before it (commits 8446fb9 and 5cca6db, clean clones on 8 cores) had passed. Only the tail of that run's output was kept: it ends with signoff/pending and make's error from the signoff target, and does not name the check that failed. In the two local runs, each cdac_steps run took 94 to 108 s of wall time against its 2-minute time-out, and one run alone at tt took 106 CPU-s, so a run only a tenth slower would time out, and a time-out fails the rows. The other benches used at most 73% of their time-outs (agreement, 2615 s of 60 minutes; adc_dc 59%, sampler 49%). The time-outs were raised to at least twice the longest run of a loaded CI run: cdac_steps and sampler 5 minutes, adc_dc and agreement 90. A 2 ns maximum step halved cdac_steps (56 CPU-s at tt) with dac_ratio and dac_common_mode within 0.1%, but dac_settling at ff_hot read 8.23 ns, where the deck's 0.5 ns step reads 8.60 ns and a 0.15 ns step 8.88 ns; a grid of breakpoints every 0.5 ns through bit 8's settling windows with 2 ns elsewhere read 8.18 ns, so the shortfall comes from the steps before the window. The deck keeps its 0.5 ns step, and its CPU time is listed as cdac_steps_cpu, with wake_cpu and power_cpu, which were also over the plan's ceilings and had not been listed.
+The CI run of commit 946393e on the release machine failed with exit code 2 after 5861 s, where the two local CI runs before it (commits 8446fb9 and 5cca6db, clean clones on 8 cores) had passed. Only the tail of that run's output was kept: it ends with signoff/pending and make's error from the signoff target, and does not name the check that failed. In the two local runs, each cdac_steps run took 94 to 108 s of wall time against its 2-minute time-out, and one run alone at tt took 106 CPU-s, so a run only a tenth slower would time out, and a time-out fails the rows. The other benches used at most 73% of their time-outs (agreement, 2615 s of 60 minutes; adc_dc 59%, sampler 49%). The time-outs were raised to at least twice the longest run of a loaded CI run: cdac_steps and sampler 5 minutes, adc_dc and agreement 90. A 2 ns maximum step halved cdac_steps (56 CPU-s at tt) with dac_ratio and dac_common_mode within 0.1%, but dac_settling at ff_hot read 8.23 ns, where the deck's 0.5 ns step reads 8.60 ns and a 0.15 ns step 8.88 ns; a grid of breakpoints every 0.5 ns through bit 8's settling windows with 2 ns elsewhere read 8.18 ns, so the shortfall comes from the steps before the window. The deck keeps its 0.5 ns step, and its CPU time is listed as cdac_steps_cpu, with wake_cpu and power_cpu, which were also over the plan's ceilings and had not been listed. In the local CI run of the raised time-outs (commit 577d138, 6054 s, exit 0, every spec figure as in the run of 5cca6db) the longest cdac_steps run took 127 s, which the 2-minute time-out would have failed.
 
 CI over its CPU budget
 ----------------------
 
-The whole signoff run of signoff/sar.toml took 505 CPU-minutes on 8 cores with make duty beside it, and the CI run of the previous release 5193 s of wall time, against about 200 CPU-minutes and 30 minutes. Most of it is the comparator's offset search: cmp_offset runs at 33 points (30 mismatch samples and three corners) and the model runs the same deck at 31 (30 samples and tt), each a search of 9 to 13 transients of the extracted core over clocks c1 to c9. One such transient at tt, profiled with rusage on a quiet machine, took 2660 accepted and 960 rejected time points, 12168 Newton iterations and 20 CPU-s, of which 17.3 s were device loading (129 PSP devices), 1.3 s factoring and 0.35 s solving. The time points fall in clusters at every clock edge, reset release and regeneration, about 300 a period. Solver options, each on the same transient, gave the same decision, and the preamplifier output before the strobe moved by under 0.3 uV except with trap (3.1 uV): trtol=30 (2189 points, 17.4 CPU-s), reltol=2e-4 (2190 points, 18.3 CPU-s), method=trap (2058 points, 16.6 CPU-s), vntol=10 uV with abstol=0.1 nA (2661 points, 16.2 CPU-s), itl4=30 (no change). These runs were made side by side, so their CPU times are within about 20% of each other and of the first. None halves the time, and the search already needs about log2 of its range over its resolution in runs, so the budget is not met by the solver. It would need fewer comparator decks over the samples, which the locked rows' sample counts set, or a shorter comparator deck. In the CI run of commit 5cca6db (6139 s, of which 5771 s in the spec check), signoff ran the benches in the order of the rows. The agreement bench, whose transistor half is one transient of 35 to 39 minutes in the two CI runs of 8446fb9 and 5cca6db, therefore started after the model's 31 runs and was the only bench of the run for about its last 20 minutes. In the second of these runs the model's fault run (signoff sim on six cores) ran beside it for its last 25 minutes. It stays open in signoff/pending as ci_cpu.
+The whole signoff run of signoff/sar.toml took 505 CPU-minutes on 8 cores with make duty beside it, and the CI run of the previous release 5193 s of wall time, against about 200 CPU-minutes and 30 minutes. Most of it is the comparator's offset search: cmp_offset runs at 33 points (30 mismatch samples and three corners) and the model runs the same deck at 31 (30 samples and tt), each a search of 9 to 13 transients of the extracted core over clocks c1 to c9. One such transient at tt, profiled with rusage on a quiet machine, took 2660 accepted and 960 rejected time points, 12168 Newton iterations and 20 CPU-s, of which 17.3 s were device loading (129 PSP devices), 1.3 s factoring and 0.35 s solving. The time points fall in clusters at every clock edge, reset release and regeneration, about 300 a period. Solver options, each on the same transient, gave the same decision, and the preamplifier output before the strobe moved by under 0.3 uV except with trap (3.1 uV): trtol=30 (2189 points, 17.4 CPU-s), reltol=2e-4 (2190 points, 18.3 CPU-s), method=trap (2058 points, 16.6 CPU-s), vntol=10 uV with abstol=0.1 nA (2661 points, 16.2 CPU-s), itl4=30 (no change). These runs were made side by side, so their CPU times are within about 20% of each other and of the first. None halves the time, and the search already needs about log2 of its range over its resolution in runs, so the budget is not met by the solver. It would need fewer comparator decks over the samples, which the locked rows' sample counts set, or a shorter comparator deck. In the CI runs of commits 5cca6db (6139 s, of which 5771 s in the spec check) and 577d138 (6054 s, 5687 s), signoff ran the benches in the order of the rows. The agreement bench, whose transistor half is one transient of 35 to 39 minutes in the two CI runs of 8446fb9 and 5cca6db, therefore started after the model's 31 runs and was the only bench of the run for about its last 20 minutes. In the second of these runs the model's fault run (signoff sim on six cores) ran beside it for its last 25 minutes. It stays open in signoff/pending as ci_cpu.

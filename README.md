@@ -31,7 +31,7 @@ The top plates carry about 2% of parasitic capacitance outside the array (compar
 
 ## Results
 
-Every figure below is from the `signoff run signoff/sar.toml` of the CI run of commit 5cca6db (.ci/run on a clean clone with an empty HOME, 6139 s on 8 cores; the commits after it change only documents, signoff/pending and the out_of_reach lines of preamp_settling), and is the worst over the corners that its row names: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs). The comparator core and the bias are simulated from their extracted layouts in every bench that holds them. The sampler, the array and the converter's top (with its estimated wires between blocks) are schematic, so a whole-converter figure is marked "extracted core". Offset and mode shift are mean and 3 sigma over 30 mismatch samples at tt, and the model rows cover 10 mismatch samples at each corner. Open rows are listed with their reasons in signoff/pending.
+Every figure below is from the `signoff run signoff/sar.toml` of the CI run of commit 577d138 (.ci/run on a clean clone with an empty HOME, 6054 s on 8 cores, exit 0; every figure of its spec check is the same as in the run of commit 5cca6db, and the commits after it change only documents and signoff/pending), and is the worst over the corners that its row names: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs). The comparator core and the bias are simulated from their extracted layouts in every bench that holds them. The sampler, the array and the converter's top (with its estimated wires between blocks) are schematic, so a whole-converter figure is marked "extracted core". Offset and mode shift are mean and 3 sigma over 30 mismatch samples at tt, and the model rows cover 10 mismatch samples at each corner. Open rows are listed with their reasons in signoff/pending.
 
 | Row | Limit | Figure | Where | Level | Status |
 |---|---|---|---|---|---|
@@ -65,7 +65,7 @@ The project's own rows carry power, power-down current, offset and mode shift to
 | preamp_gain | at least 5 | 5.18 | ss_cold | extracted core | met |
 | gain_match, LN against LP | at most 5% | 3.28% | ss_cold | extracted core | met |
 | cm_match, LN against LP | at most 20 mV | 2.8 mV | ff_hot | extracted core | met |
-| preamp_settling, LP time constant | at most 5 ns | 6.34 ns | ss_cold | extracted core | open (five attempts in doc/failures.rst) |
+| preamp_settling, LP time constant | at most 5 ns | 6.34 ns | ss_cold | extracted core | open, out of reach (five attempts in doc/failures.rst, three records in doc/attempts/preamp_settling) |
 | comparator_memory, LP threshold after -450 mV less that after +450 mV, halved | within 0.18 mV | -0.0022 mV | ss_cold | extracted | met |
 | comparator_delay at 1 mV, both orders | at most 25 ns | 22.8 ns | ss_cold | extracted | met |
 | tail_settling_d1, tail_settling_d7 | at most 5% | 0.46%, 0.022% | tt, ss_cold | extracted bias | met |
@@ -109,7 +109,7 @@ CI runs `.ci/run`, which installs what it uses and calls `make test`.
 | model/ | the converter model and its block runs, the SNDR, SFDR, ENOB, DNL and INL measurements, and the records and figures of the benches |
 | flow/ | the OpenROAD configuration, constraints and script of the conversion control |
 | signoff/ | configurations, the locked limits copy, the crossings configuration and the pending list |
-| doc/ | datasheet, design review, design failures, crossings, and the plots with their generator doc/plots.py |
+| doc/ | datasheet, design review, design failures, crossings, the records of attempts on a row out of reach (doc/attempts/), and the plots with their generator doc/plots.py |
 | tests/ | pytest tests, with cases/ and faults/ |
 
 In simulation the logic runs inside ngspice through d_cosim on Icarus, from the same RTL. Its wrapper has one input vector and two output vectors, because ngspice's Icarus bridge hangs on a port wider than 32 bits. The outputs reach the analog blocks through bridges with 100 ps edges.

@@ -4,7 +4,7 @@ hydel-sar is a 10-bit, 1 MS/s fully differential SAR ADC hard macro on IHP SG13G
 
 ## Key parameters
 
-Minimum, typical and maximum are taken over the three corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives), and over mismatch where a run has samples. Every figure comes from the signoff run of signoff/sar.toml in the CI run recorded in the README (clean clone, 6139 s). Typical is tt, and for the model rows tt without mismatch (the dnl_typical run); the model's 31 runs are 10 mismatch samples at each corner and that one. The level says what was simulated: "model" is the converter model fed by block runs at the same corner and sample, "extracted core" is a transistor run with the comparator and bias extracted from their layout and the sampler and array as schematics, and "extracted" is the drawn comparator alone.
+Minimum, typical and maximum are taken over the three corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives), and over mismatch where a run has samples. Every figure comes from the signoff run of signoff/sar.toml in the CI run recorded in the README (commit 577d138, clean clone, 6054 s). Typical is tt, and for the model rows tt without mismatch (the dnl_typical run); the model's 31 runs are 10 mismatch samples at each corner and that one. The level says what was simulated: "model" is the converter model fed by block runs at the same corner and sample, "extracted core" is a transistor run with the comparator and bias extracted from their layout and the sampler and array as schematics, and "extracted" is the drawn comparator alone.
 
 | Parameter | Min | Typ | Max | Unit | Run and level |
 |---|---|---|---|---|---|
