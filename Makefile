@@ -27,7 +27,7 @@ demo: rtl
 	@echo "Converting eight DC levels, each a quarter LSB either side, at the typical corner"
 	@mkdir -p $(BUILD)
 	signoff sim signoff/sar.toml adc_dc --corner tt | tee $(BUILD)/demo.log
-	python3 -m model.dc_levels $(BUILD)/signoff/sar.sim.adc_dc/spec/adc_dc/tt/codes.txt
+	python3 -m measure.dc_levels $(BUILD)/signoff/sar.sim.adc_dc/spec/adc_dc/tt/codes.txt
 
 pytest:
 	python3 -m pytest -q tests
@@ -67,7 +67,7 @@ duty: rtl layout
 	signoff sim signoff/duty/duty.toml power sleep --corner tt --samples 0 -j 2 --out $(BUILD)/duty/parts | tee $(BUILD)/duty/parts.log
 	signoff sim signoff/duty/duty.toml duty --corner tt --samples 0 --at sleep_clocks=$(DUTY_SLEEPS) -j $(DUTY_JOBS) \
 		--out $(BUILD)/duty/bursts | tee $(BUILD)/duty/bursts.log
-	python3 -m model.duty $(BUILD)/duty/parts.log $(BUILD)/duty/bursts.log --output doc/duty.csv
+	python3 -m measure.duty $(BUILD)/duty/parts.log $(BUILD)/duty/bursts.log --output doc/duty.csv
 
 clean:
 	rm -rf $(BUILD)

@@ -15,9 +15,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from model.code_records import read_codes  # noqa: E402
-from model.duty import predicted_uw  # noqa: E402
-from model.spectrum import sine_figures  # noqa: E402
+from measure.code_records import read_codes  # noqa: E402
+from measure.duty import predicted_uw  # noqa: E402
+from measure.spectrum import sine_figures  # noqa: E402
 
 DOC = ROOT / "doc"
 SIZE = (6.0, 3.2)

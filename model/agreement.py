@@ -12,7 +12,7 @@ import numpy as np
 
 from model import blocks, converter
 from model.bench import print_parameters
-from model.records import RecordError, conversions, read_table
+from measure.records import RecordError, conversions, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "agreement.sp"

@@ -10,10 +10,10 @@ from pathlib import Path
 import numpy as np
 
 from model import blocks, converter
-from model.code_records import write_codes
-from model.linearity import code_density
-from model.records import RecordError
-from model.spectrum import sine_figures
+from measure.code_records import write_codes
+from measure.linearity import code_density
+from measure.records import RecordError
+from measure.spectrum import sine_figures
 
 # Seed of the noise draws when the bench runs outside signoff, which sets SIGNOFF_SEED
 STANDALONE_SEED = 17

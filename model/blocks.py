@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from model import front_end
-from model.records import RecordError
+from measure.records import RecordError
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "sar_adc.spice"

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from model.records import RecordError, column, read_table
+from measure.records import RecordError, column, read_table
 
 CLOCK = 1 / 14e6
 TRACK = 2 * CLOCK

@@ -4,7 +4,7 @@ import pytest
 
 from conftest import ROOT, run_module
 from model import agreement
-from model.records import RecordError
+from measure.records import RecordError
 
 
 def test_equal_codes_agree():

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model import bench, blocks, converter
-from model.linearity import code_density
+from measure.linearity import code_density
 
 LSB = 1.8 / 1024
 SEED = 7

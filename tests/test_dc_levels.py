@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from cases.records import LSB, ideal_code, write_record
-from model import dc_levels
-from model.records import RecordError, conversions, read_table
+from measure import dc_levels
+from measure.records import RecordError, conversions, read_table
 
 LEVELS = [-455.5, -325.5, -195.5, -65.5, 65.5, 195.5, 325.5, 455.5]
 

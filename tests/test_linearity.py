@@ -4,9 +4,9 @@ import pytest
 
 from cases.sine_records import histogram_record, widened
 from conftest import run_module
-from model import linearity
-from model.code_records import write_codes
-from model.records import RecordError
+from measure import linearity
+from measure.code_records import write_codes
+from measure.records import RecordError
 
 
 def dnl_of(density, code):
@@ -103,7 +103,7 @@ def test_command_fails_on_a_bad_file(cut, tmp_path):
         "garbled": lines[:100] + ["5x2"] + lines[101:],
     }
     path.write_text("".join(line + "\n" for line in cuts[cut]))
-    run = run_module("model.linearity", path)
+    run = run_module("measure.linearity", path)
     print(f"{cut}: exit {run.returncode}, {run.stderr.strip()}")
     assert run.returncode != 0
     assert run.stderr.startswith("linearity: ")

@@ -5,8 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from model import sampler_thd
-from model.records import RecordError
+from measure import sampler_thd
+from measure.records import RecordError
 
 PHASES = 2 * np.pi * 3 * np.arange(16) / 16 + 0.3
 

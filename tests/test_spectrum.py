@@ -5,9 +5,9 @@ import pytest
 
 from cases.sine_records import quantise, tone_record
 from conftest import run_module
-from model import spectrum
-from model.code_records import write_codes
-from model.records import RecordError
+from measure import spectrum
+from measure.code_records import write_codes
+from measure.records import RecordError
 
 IDEAL_SNDR_DB = 6.02 * 10 + 1.76 - 0.5
 
@@ -111,7 +111,7 @@ def test_command_fails_on_a_bad_file(cut, tmp_path):
         "codes alone": [lines[0]] + [line.split()[0] for line in lines[1:]],
     }
     path.write_text("".join(line + "\n" for line in cuts[cut]))
-    run = run_module("model.spectrum", path)
+    run = run_module("measure.spectrum", path)
     print(f"{cut}: exit {run.returncode}, {run.stderr.strip()}")
     assert run.returncode != 0
     assert run.stderr.startswith("spectrum: ")

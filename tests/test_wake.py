@@ -3,8 +3,8 @@
 import pytest
 
 from cases.records import CLOCK, LSB, ideal_code, write_record
-from model import wake
-from model.records import RecordError
+from measure import wake
+from measure.records import RecordError
 
 LEVEL = 170.5 * LSB
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.records import RecordError
+from measure.records import RecordError
 
 
 def write_codes(path, codes, stimulus=None):

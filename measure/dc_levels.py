@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from model.records import RecordError, conversions, read_table
+from measure.records import RecordError, conversions, read_table
 
 LSB = 1.8 / 1024
 MID_CODE = 511.5

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from model.records import RecordError, column, conversions, edges, read_table
+from measure.records import RecordError, column, conversions, edges, read_table
 
 SETTLED_LSB = 2
 

@@ -7,8 +7,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.code_records import checked_codes, read_codes
-from model.records import RecordError
+from measure.code_records import checked_codes, read_codes
+from measure.records import RecordError
 
 
 @dataclass(frozen=True)

@@ -7,8 +7,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.code_records import checked_codes, read_codes
-from model.records import RecordError
+from measure.code_records import checked_codes, read_codes
+from measure.records import RecordError
 
 # Stimulus power outside its own bin must lie this far below the ideal quantisation noise
 LEAKAGE_MARGIN_DB = 10

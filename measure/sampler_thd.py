@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.records import RecordError
+from measure.records import RecordError
 
 SAMPLES = 16
 CYCLES = 3

@@ -106,7 +106,8 @@ CI runs `.ci/run`, which installs what it uses and calls `make test`.
 | layout/ | the KLayout script that draws the comparator core and the bias, sized from cells/ |
 | rtl/ | conversion control, its co-simulation wrapper and its testbench |
 | benches/ | ngspice decks and command benches |
-| model/ | the converter model and its block runs, the SNDR, SFDR, ENOB, DNL and INL measurements, and the records and figures of the benches |
+| model/ | the converter model and its block runs |
+| measure/ | the SNDR, SFDR, ENOB, DNL and INL measurements, and the readers of the benches' records and figures |
 | flow/ | the OpenROAD configuration, constraints and script of the conversion control |
 | signoff/ | configurations, the locked limits copy, the crossings configuration and the pending list |
 | doc/ | datasheet, design review, design failures, crossings, the records of attempts on a row out of reach (doc/attempts/), and the plots with their generator doc/plots.py |
