@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%.toml,$(CONFIGS))
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout demo test pytest signoff crossings duty clean
+.PHONY: all rtl layout demo test pytest signoff crossings duty cpu clean
 
 all: rtl
 
@@ -68,6 +68,20 @@ duty: rtl layout
 	signoff sim signoff/duty/duty.toml duty --corner tt --samples 0 --at sleep_clocks=$(DUTY_SLEEPS) -j $(DUTY_JOBS) \
 		--out $(BUILD)/duty/bursts | tee $(BUILD)/duty/bursts.log
 	python3 -m measure.duty $(BUILD)/duty/parts.log $(BUILD)/duty/bursts.log --output doc/duty.csv
+
+# CPU of each bench at tt against a base commit, outside CI: the two trees' runs alternate so that
+# both see the same load, and doc/cpu.csv takes CI's estimate for each and their ratio
+BASE ?= 577d138
+CPU_JOBS ?= 4
+CPU_BASE := $(BUILD)/cpu/base
+
+cpu: rtl layout
+	rm -rf $(CPU_BASE) && mkdir -p $(CPU_BASE)
+	git archive $(BASE) | tar -x -C $(CPU_BASE)
+	$(MAKE) -C $(CPU_BASE) rtl layout
+	python3 -m measure.cpu --base $(CPU_BASE) --jobs $(CPU_JOBS) \
+		--base-commit $$(git rev-parse --short $(BASE)) \
+		--head-commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo +changes)
 
 clean:
 	rm -rf $(BUILD)

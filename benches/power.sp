@@ -23,6 +23,13 @@ Rpd pd_src pd 50
 .meas tran reference_current avg i(Vvref) from={18*tclk} to={60*tclk}
 .meas tran valid_level max v(valid) from={18*tclk} to={60*tclk}
 
+* comparator supply in c13 and c0 of conversions 1 and 2, when the preamplifier is off
+* The first 20 ns of c13 hold the latch's reset after D10 and the preamplifier's own turn-off,
+* which belong to the conversion before.
+.meas tran idle_current_1 avg i(Vcmp_sense) from={31*tclk+20n} to={33*tclk}
+.meas tran idle_current_2 avg i(Vcmp_sense) from={45*tclk+20n} to={47*tclk}
+.meas tran cmp_idle_ua param='(idle_current_1 + idle_current_2)/2*1e6'
+
 * Give no figure when no code was presented, so a run whose logic never started fails
 .meas tran avg_uw param='valid_level > dvdd/2 ? -(supply_current*vdd + reference_current*vref)*1e6 : 1/0'
 

@@ -5,6 +5,8 @@
 * buffer the control inputs
 XMenp en_b en avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMenn en_b en avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMen2p en_on en_b avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMen2n en_on en_b avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * low-noise configuration in LN mode and while the reset is closed
 * After a full-scale decision the pair's common source sits about 0.2 V low, and the LP
@@ -45,7 +47,9 @@ XMsln tail_lp ln_b tail_ln avdd sg13_lv_pmos w=2u l=0.13u ng=1
 * The LN units keep running in LP, into this device, which holds tail_ln within some 50 mV of
 * the level it takes in LN. Switched off instead, the units' drains jumped by about 0.25 V at
 * every reset and kicked vbp by 13 to 22 mV, which still cut the LP tail at the next strobe.
-XMdump tail_ln ln_on avss avdd sg13_lv_pmos w=0.3u l=1.5u ng=1
+* The dump opens with en low, so that no tail current flows between conversions.
+XMdump tail_ln ln_on dump_on avdd sg13_lv_pmos w=0.3u l=1.5u ng=1
+XMdumpen dump_on en_on avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * enable switch
 XMsen common en_b tail_lp avdd sg13_lv_pmos w=2u l=0.13u ng=1

@@ -36,5 +36,7 @@ alogic_out
 
 * converter
 .include $ROOT/cells/sar_adc.spice
-xadc avdd avss vref vinp vinn clk sample bias_en en ln rst cmp_en
-+ up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dec sar_adc
+* the comparator's supply through a sense source
+Vcmp_sense avdd avdd_cmp 0
+xadc avdd avdd_cmp avss vref vinp vinn clk sample bias_en en ln rst cmp_en
++ up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dec sar_core
