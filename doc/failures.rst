@@ -510,3 +510,15 @@ CI over its CPU budget
 ----------------------
 
 The whole signoff run of signoff/sar.toml took 505 CPU-minutes on 8 cores with make duty beside it, and the CI run of the previous release 5193 s of wall time, against about 200 CPU-minutes and 30 minutes. Most of it is the comparator's offset search: cmp_offset runs at 33 points (30 mismatch samples and three corners) and the model runs the same deck at 31 (30 samples and tt), each a search of 9 to 13 transients of the extracted core over clocks c1 to c9. One such transient at tt, profiled with rusage on a quiet machine, took 2660 accepted and 960 rejected time points, 12168 Newton iterations and 20 CPU-s, of which 17.3 s were device loading (129 PSP devices), 1.3 s factoring and 0.35 s solving. The time points fall in clusters at every clock edge, reset release and regeneration, about 300 a period. Solver options, each on the same transient, gave the same decision, and the preamplifier output before the strobe moved by under 0.3 uV except with trap (3.1 uV): trtol=30 (2189 points, 17.4 CPU-s), reltol=2e-4 (2190 points, 18.3 CPU-s), method=trap (2058 points, 16.6 CPU-s), vntol=10 uV with abstol=0.1 nA (2661 points, 16.2 CPU-s), itl4=30 (no change). These runs were made side by side, so their CPU times are within about 20% of each other and of the first. None halves the time, and the search already needs about log2 of its range over its resolution in runs, so the budget is not met by the solver. It would need fewer comparator decks over the samples, which the locked rows' sample counts set, or a shorter comparator deck. In the CI runs of commits 5cca6db (6139 s, of which 5771 s in the spec check) and 577d138 (6054 s, 5687 s), signoff ran the benches in the order of the rows. The agreement bench, whose transistor half is one transient of 35 to 39 minutes in the two CI runs of 8446fb9 and 5cca6db, therefore started after the model's 31 runs and was the only bench of the run for about its last 20 minutes. In the second of these runs the model's fault run (signoff sim on six cores) ran beside it for its last 25 minutes. It stays open in signoff/pending as ci_cpu.
+
+Preamplifier current between conversions
+----------------------------------------
+
+The LN units' dump was gated by the mode alone, so the four LN tail units kept running into it in c13 and c0, when en is low and the rest of the preamplifier is off. With a sense source in the comparator's supply, the power bench read 6.28 uA at tt and 10.06 uA at ff_hot over those two clocks. An NMOS switch driven from a buffered en now sits in series with the dump, so the LN units' drains float up to avdd with en low and draw nothing. The power bench prints the comparator's current over c13 and c0 as cmp_idle_ua, leaving out the first 20 ns of c13, which hold the latch's reset after D10 and the preamplifier's turn-off. It read 0.16 uA at tt and 0.20 uA at ff_hot on the extracted core (signoff sim of the power bench, one run each), and the project row comparator_idle_current holds it to 1 uA at every corner. The whole two clocks, with those 20 ns, read 2.67 uA at tt.
+
+Top-plate common mode in a large bit step
+-----------------------------------------
+
+The array bench read a common-mode move of 1.37 mV at tt and 1.31 mV at ss_cold against the 1 mV row, with the extracted comparator on the plates (see "Top plate loaded by a nonlinear comparator input"). The input pair's well was tied to its common source. When a large step steers the tail to one side, the common source follows the lower gate, so the gate-to-well voltage of the device on the higher plate falls by the whole step while that of the other device stays put. The depletion charge under the higher gate (about 28 fF of gate-to-well capacitance over 0.45 V, or 12 fC) is therefore drawn from one plate alone, which moves the common mode of 4.2 pF a side by about 1.5 mV.
+
+The pair's well now sits on avdd. Both gates then see the well at a fixed potential, and a differential step moves their depletion charges by equal and opposite amounts. The quad's well net had to leave the drawn core at both ends, because its taps had no path to the rail, which had stopped an earlier attempt. The move now reads 0.70 mV at tt, 0.67 mV at ss_cold and 0.27 mV at ff_hot on the extracted core (signoff sim of cdac_steps at the three corners, one run each). The body effect raises the pair's threshold by some tens of millivolts, and the comparator's rows were run again on the changed core at the three corners without mismatch.
