@@ -55,8 +55,11 @@ XMdumpen dump_on en_on avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMsen common en_b tail_lp avdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * input pair, wide so that it stays close to weak inversion at three times the current
-XM1 drn inp common common sg13_lv_pmos w=24u l=0.3u ng=4
-XM2 drp inn common common sg13_lv_pmos w=24u l=0.3u ng=4
+* The well sits on avdd rather than on the common source. Tied to the common source, it let a
+* large DAC step draw the depletion charge of the upper gate from one plate alone, which moved
+* the top-plate common mode by 1.4 mV.
+XM1 drn inp common avdd sg13_lv_pmos w=24u l=0.3u ng=4
+XM2 drp inn common avdd sg13_lv_pmos w=24u l=0.3u ng=4
 
 * cascodes with grounded gates hide the pair's drain capacitance from the outputs
 * They are wide so that they stay out of triode at the LN current at ff_hot, where a

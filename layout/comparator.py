@@ -403,9 +403,11 @@ def build(layout, devices):
             for side, letter in zip(rows[row], letters):
                 side.append(unit(letter))
                 side[-1].slot = slot
-    common = quad["A"][0][2]
+    # The well leaves at both ends when it is not the common source, so that its taps reach the rail.
+    common, well = quad["A"][0][2], quad["A"][0][3]
+    shared = [common] if well == common else [common, well]
     built["quad"] = core_item(layout, "quad", rows, {"top": None, "bottom": None},
-                              ([*quad["A"][0][:2], common], [*quad["B"][0][:2], common]))
+                              ([*quad["A"][0][:2], *shared], [*quad["B"][0][:2], *shared]))
 
     # fill the slots, then the unmatched devices
     rows, centres = {}, {}
