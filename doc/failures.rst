@@ -521,4 +521,4 @@ Top-plate common mode in a large bit step
 
 The array bench read a common-mode move of 1.37 mV at tt and 1.31 mV at ss_cold against the 1 mV row, with the extracted comparator on the plates (see "Top plate loaded by a nonlinear comparator input"). The input pair's well was tied to its common source. When a large step steers the tail to one side, the common source follows the lower gate, so the gate-to-well voltage of the device on the higher plate falls by the whole step while that of the other device stays put. The depletion charge under the higher gate (about 28 fF of gate-to-well capacitance over 0.45 V, or 12 fC) is therefore drawn from one plate alone, which moves the common mode of 4.2 pF a side by about 1.5 mV.
 
-The pair's well now sits on avdd. Both gates then see the well at a fixed potential, and a differential step moves their depletion charges by equal and opposite amounts. The quad's well net had to leave the drawn core at both ends, because its taps had no path to the rail, which had stopped an earlier attempt. The move now reads 0.70 mV at tt, 0.67 mV at ss_cold and 0.27 mV at ff_hot on the extracted core (signoff sim of cdac_steps at the three corners, one run each). The body effect raises the pair's threshold by some tens of millivolts, and the comparator's rows were run again on the changed core at the three corners without mismatch.
+The pair's well now sits on avdd. Both gates then see the well at a fixed potential, and a differential step moves their depletion charges by equal and opposite amounts. The quad's well net had to leave the drawn core at both ends, because its taps had no path to the rail, which had stopped an earlier attempt. The move now reads 0.70 mV at tt, 0.67 mV at ss_cold and 0.27 mV at ff_hot on the extracted core (signoff sim of cdac_steps at the three corners, one run each). The body effect raises the pair's threshold by some tens of millivolts, and the comparator's rows were run again on the changed core at the three corners without mismatch (gain 5.23 and LN noise 172.5 uV at their worst, the LP time constant 6.35 ns at ss_cold as before). Ten mismatch samples of cmp_offset at tt read a mode shift of -0.62 to +0.48 mV at 3 sigma, within the 0.9 mV row, and the layout passed DRC and LVS with the layout fault still caught.
