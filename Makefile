@@ -56,7 +56,12 @@ crossings: rtl layout
 			--out $(BUILD)/crossings/$$corner > $(BUILD)/crossings/$$corner.log 2>&1; \
 		grep '^row ' $(BUILD)/crossings/$$corner.log; \
 	done
-	python3 benches/crossings_report.py $(addsuffix .log,$(addprefix $(BUILD)/crossings/,$(CROSSINGS))) --output doc/crossings_table.rst
+	@echo "== crossing ss_hot, whole converter"
+	signoff sim signoff/crossings/crossings.toml adc_dc --corner ss_hot --samples 0 \
+		--out $(BUILD)/crossings/ss_hot_adc_dc > $(BUILD)/crossings/ss_hot_adc_dc.log 2>&1; \
+		grep '^row ' $(BUILD)/crossings/ss_hot_adc_dc.log
+	python3 benches/crossings_report.py $(addsuffix .log,$(addprefix $(BUILD)/crossings/,$(CROSSINGS))) \
+		--extra $(BUILD)/crossings/ss_hot_adc_dc.log --output doc/crossings_table.rst
 
 # Power against duty cycle at tt, outside CI: the parts, then three burst frames whole
 DUTY_SLEEPS := 70,210,490

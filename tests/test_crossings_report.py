@@ -71,3 +71,28 @@ def test_crossing_that_lacks_a_row_fails(tmp_path):
     lines = dict(LINES, ff_hot_low=LINES["ff_hot_low"][:1])
     with pytest.raises(crossings_report.ReportError):
         crossings_report.table(write_logs(tmp_path, lines))
+
+
+def test_bench_at_one_crossing_reads_not_run_elsewhere(tmp_path):
+    logs = write_logs(tmp_path)
+    extra = tmp_path / "ss_hot_adc_dc.log"
+    extra.write_text("row conversion, met: 0.21 LSB (at most 1) at ss_hot\n")
+    text = crossings_report.table(logs, [extra])
+    print(text)
+    block = text.split("* - conversion")[1]
+    assert "0.21 (met, drawn blocks extracted)" in block
+    assert block.count("not run") == 1
+
+
+def test_bench_at_an_unknown_crossing_fails(tmp_path):
+    extra = tmp_path / "tt_adc_dc.log"
+    extra.write_text("row conversion, met: 0.21 LSB (at most 1) at tt\n")
+    with pytest.raises(crossings_report.ReportError):
+        crossings_report.table(write_logs(tmp_path), [extra])
+
+
+def test_bench_repeating_a_row_fails(tmp_path):
+    extra = tmp_path / "ss_hot_again.log"
+    extra.write_text("row hold_droop, met on the schematic: 0.1 LSB (at most 0.25) at ss_hot\n")
+    with pytest.raises(crossings_report.ReportError):
+        crossings_report.table(write_logs(tmp_path), [extra])
