@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%.toml,$(CONFIGS))
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout demo test pytest signoff crossings duty clean
+.PHONY: all rtl layout demo test pytest signoff crossings duty offset-bisect clean
 
 all: rtl
 
@@ -68,6 +68,19 @@ duty: rtl layout
 	signoff sim signoff/duty/duty.toml duty --corner tt --samples 0 --at sleep_clocks=$(DUTY_SLEEPS) -j $(DUTY_JOBS) \
 		--out $(BUILD)/duty/bursts | tee $(BUILD)/duty/bursts.log
 	python3 -m measure.duty $(BUILD)/duty/parts.log $(BUILD)/duty/bursts.log --output doc/duty.csv
+
+# Offset search against the bisection, on the 30 samples at tt and at every corner, outside CI
+OFFSET_BENCHES := cmp_offset cmp_offset_bisect
+OFFSET_SAMPLES ?= 30
+OFFSET_JOBS ?= 2
+
+offset-bisect: layout
+	@mkdir -p $(BUILD)/offset
+	signoff sim signoff/offset/offset.toml $(OFFSET_BENCHES) --corner tt,ss_cold,ff_hot --samples 0 -j $(OFFSET_JOBS) \
+		--out $(BUILD)/offset/corners > $(BUILD)/offset/corners.log 2>&1
+	signoff sim signoff/offset/offset.toml $(OFFSET_BENCHES) --corner tt --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) \
+		--out $(BUILD)/offset/samples > $(BUILD)/offset/samples.log 2>&1
+	python3 -m measure.offset_search $(BUILD)/offset/corners $(BUILD)/offset/samples --output doc/offset_search.csv
 
 clean:
 	rm -rf $(BUILD)

@@ -6,109 +6,64 @@
 * that. D5 and D6 at v_lp give the low-power offset, read at D6. From c8 on the input is
 * v_ln, and D7 gives the low-noise offset after the mode change.
 
-* The first run has every trial at 0 V and a probe step of 2 mV on D5 alone, and reads the
-* preamplifier's output difference before the strobes. The probe gives the low-power gain,
-* and each output difference over that gain places the second run close to its threshold.
-* From there each search steps with doubling steps until its decision flips, and then
-* bisects to 20 uV. A threshold is reported only when decisions on both sides of it were
-* simulated within +-48 mV.
+* The first run has every trial at 0 V and a probe step of 2 mV on D5 alone. The probe gives
+* the low-power gain, and each preamplifier output difference over that gain places the
+* second run at the preamplifier's own threshold, which still misses by the latch's offset.
+* Later trials are placed from the time at which the latch raises done, which grows as the
+* logarithm of one over its input imbalance. Each decision is mapped to
+* z = side*exp((delay_ref - delay)/tau), nearly linear in the distance from the threshold,
+* with tau a fixed share of the first run's decision time so that it scales with the corner.
+* A slot with decisions on one side only steps past the nearest one by the distance that its
+* two nearest z values give. A bracketed slot takes the zero of z between the bracket's ends,
+* and a guess near an end places the trial at the resolution from that end. A threshold is
+* reported only when decisions on both sides of it were simulated within 20 uV, inside
+* +-48 mV, and no figure is printed when a transient stops early.
 
-* The charge tolerance is cut from its default so that the solver follows the latch's
-* regeneration. With the default, steps far longer than the regeneration time constant
-* freeze or ring the latch near its threshold, which gives wrong decisions and ends runs
-* with "timestep too small".
-.option chgtol=1e-15 trtol=15
-
-* KLU and the charge tolerance of 1e-15 cut a run of the extracted core from 37 to 22
-* CPU-seconds at tt, with the thresholds within the resolution of the search. A relative
-* tolerance of 1e-3 halved it again, but one of 30 samples then stopped with a time step too
-* small during a regeneration.
-.option klu
-
-.param period=71.4n t1=5n lag=1n
-.param v_kick=450m
-.param v_after_minus=0 v_after_plus=0 v_lp=0 v_ln=0 v_probe=2m
-.param t2={t1+period} t3={t1+2*period} t4={t1+3*period} t5={t1+4*period}
-.param t6={t1+5*period} t7={t1+6*period} t8={t1+7*period} t9={t1+8*period}
-.csparam t_before_d2={t1+2.5*period-2n}
-.csparam t_before_d4={t1+4.5*period-2n}
-.csparam t_before_d5={t1+5.5*period-2n}
-.csparam t_before_d6={t1+6.5*period-2n}
-.csparam t_before_d7={t1+8.5*period-2n}
-.csparam t_read_d2={t1+3*period-1n}
-.csparam t_read_d4={t1+5*period-1n}
-.csparam t_read_d6={t1+7*period-1n}
-.csparam t_read_d7={t1+9*period-1n}
-.csparam t_stop={t1+9*period}
-.csparam dvdd_level={dvdd}
-.csparam probe_level={v_probe}
-
-* supplies, with an on-chip bypass capacitor on avdd
-vavdd avdd_s 0 {vdd}
-ravdd avdd_s avdd 1
-XCbypass avdd avss cap_cmim w=30u l=30u
-vavss avss 0 0
-
-* bias
-xb avdd avss bias_en vbp bias
-vben bias_en_s 0 {dvdd}
-rben bias_en_s bias_en 50
-
-* differential input, stepped with the DAC at the starts of c3 to c8
-vdiff diff 0 pwl(0 {-v_kick}
-+ {t3+lag} {-v_kick} {t3+lag+1n} {v_after_minus}
-+ {t4+lag} {v_after_minus} {t4+lag+1n} {v_kick}
-+ {t5+lag} {v_kick} {t5+lag+1n} {v_after_plus}
-+ {t6+lag} {v_after_plus} {t6+lag+1n} {v_lp+v_probe}
-+ {t7+lag} {v_lp+v_probe} {t7+lag+1n} {v_lp}
-+ {t8+lag} {v_lp} {t8+lag+1n} {v_ln})
-binp inp_s 0 v={vref/2+v(diff)/2}
-binn inn_s 0 v={vref/2-v(diff)/2}
-rinp inp_s inp 500
-rinn inn_s inn 500
-XCap inp avss cap_cmim w=38.3u l=38.3u
-XCan inn avss cap_cmim w=38.3u l=38.3u
-
-* clock, rising edges at t1 + k*period
-vclk clk_s 0 pulse(0 {dvdd} {t1-0.5n} 1n 1n {period/2-1n} {period})
-rclk clk_s clk 50
-
-* controls, each 1 ns after its rising clock edge
-ven en_s 0 pwl(0 0 {t1+lag} 0 {t1+lag+1n} {dvdd})
-ren en_s en 50
-vrst rst_s 0 pwl(0 0 {t1+lag} 0 {t1+lag+1n} {dvdd} {t2+lag} {dvdd} {t2+lag+1n} 0
-+ {t8+lag} 0 {t8+lag+1n} {dvdd} {t9+lag} {dvdd} {t9+lag+1n} 0)
-rrst rst_s rst 50
-vln ln_s 0 pwl(0 0 {t8+lag} 0 {t8+lag+1n} {dvdd})
-rln ln_s ln 50
-vcmp cmp_en_s 0 pwl(0 0 {t2+lag} 0 {t2+lag+1n} {dvdd} {t8+lag} {dvdd} {t8+lag+1n} 0
-+ {t9+lag} 0 {t9+lag+1n} {dvdd})
-rcmp cmp_en_s cmp_en 50
-
-xdut avdd avss vbp inp inn clk cmp_en en ln rst dec comparator
-XCdec dec avss cparasitic c=5f
+.include benches/common/offset_fixture.inc
 
 .control
 set noaskquit
-save dec xdut.outp xdut.outn
+save dec xdut.done xdut.outp xdut.outn
 
 * search state in volts, one entry a slot: after minus, after plus, low power, low noise
 let range = 48m
 let resolution = 20u
+let bet_span = 8u
 let first_step = 0.32m
+let least_step = 40u
+let most_step = 8m
+let tau_share = 0.019
 let zero = vector(4)*0
 let trial = zero
 let low = zero - range
 let high = zero + range
+let z_low = zero - 1
+let z_high = zero + 1
+let far_low = zero - range
+let far_high = zero + range
+let z_far_low = zero - 1
+let z_far_high = zero + 1
 let seen_above = zero
 let seen_below = zero
+let seen_far_above = zero
+let seen_far_below = zero
 let step = zero + first_step
-let halving = zero
+let kept_low = zero
+let kept_high = zero
 let above = zero
+let delay = zero
 let before = zero
+let strobe = zero
+let strobe[0] = t_strobe_d2
+let strobe[1] = t_strobe_d4
+let strobe[2] = t_strobe_d6
+let strobe[3] = t_strobe_d7
+let delay_ref = 0
+let tau = 1
 let run = 0
 let running = 1
 let failed = 0
+let stopped = 0
 let closed = 0
 
 while running
@@ -126,8 +81,24 @@ while running
   alterparam v_lp = $text_c
   alterparam v_ln = $text_d
   reset
-  tran 1n $&t_stop
+  tran 1n $&t_stop 0 $&step_ceiling
+
+  * a transient that ends early has no decisions to read
+  let end_time = time[length(time) - 1]
+  if end_time lt t_stop - 1p
+    let stopped = 1
+    echo "run $&run: the transient stopped at $&end_time s"
+    destroy all
+    setplot const
+    break
+  end
+
+  * read the decisions, the preamplifier outputs and when each decision was made
   let pre_out = v(xdut.outp) - v(xdut.outn)
+  let m_time_d2 = 0
+  let m_time_d4 = 0
+  let m_time_d6 = 0
+  let m_time_d7 = 0
   meas tran m_dec_d2 find v(dec) at=$&t_read_d2
   meas tran m_dec_d4 find v(dec) at=$&t_read_d4
   meas tran m_dec_d6 find v(dec) at=$&t_read_d6
@@ -137,20 +108,68 @@ while running
   meas tran m_out_d5 find pre_out at=$&t_before_d5
   meas tran m_out_d6 find pre_out at=$&t_before_d6
   meas tran m_out_d7 find pre_out at=$&t_before_d7
-  set texts = ( "$&m_dec_d2" "$&m_dec_d4" "$&m_dec_d6" "$&m_dec_d7" "$&m_out_d2" "$&m_out_d4" "$&m_out_d5" "$&m_out_d6" "$&m_out_d7" )
+  let half = avdd_level/2
+  meas tran m_time_d2 when v(xdut.done)=$&half rise=1 from=$&t_strobe_d2 to=$&t_read_d2
+  meas tran m_time_d4 when v(xdut.done)=$&half rise=1 from=$&t_strobe_d4 to=$&t_read_d4
+  meas tran m_time_d6 when v(xdut.done)=$&half rise=1 from=$&t_strobe_d6 to=$&t_read_d6
+  meas tran m_time_d7 when v(xdut.done)=$&half rise=1 from=$&t_strobe_d7 to=$&t_read_d7
+  set texts = ( "$&m_dec_d2" "$&m_dec_d4" "$&m_dec_d6" "$&m_dec_d7" "$&m_out_d2" "$&m_out_d4" "$&m_out_d5" "$&m_out_d6" "$&m_out_d7" "$&m_time_d2" "$&m_time_d4" "$&m_time_d6" "$&m_time_d7" )
   destroy all
   setplot const
 
-  * keep the closest decision on each side, dec high meaning above the threshold
+  * keep the two closest decisions on each side, dec high meaning above the threshold
   let above[0] = $texts[1] gt dvdd_level/2
   let above[1] = $texts[2] gt dvdd_level/2
   let above[2] = $texts[3] gt dvdd_level/2
   let above[3] = $texts[4] gt dvdd_level/2
-  let high = high + (trial - high)*(trial lt high)*above
-  let low = low + (trial - low)*(trial gt low)*(1 - above)
+  let delay[0] = $texts[10] - strobe[0]
+  let delay[1] = $texts[11] - strobe[1]
+  let delay[2] = $texts[12] - strobe[2]
+  let delay[3] = $texts[13] - strobe[3]
+
+  * A slot whose flag never rose within its strobe was close to metastable, so it is given
+  * the longest delay of its slot.
+  let slot_length = t_read_d2 - t_strobe_d2
+  let undecided = delay lt 0
+  let delay = delay*(1 - undecided) + slot_length*undecided
+
+  if run eq 0
+    let delay_ref = mean(delay)
+    let tau = tau_share*delay_ref
+  end
+  let z = (2*above - 1)*exp((delay_ref - delay)/tau)
+
+  let both_old = seen_above*seen_below
+  let between_high = above*(trial gt high)*(trial lt far_high)
+  let far_high = far_high + (trial - far_high)*between_high
+  let z_far_high = z_far_high + (z - z_far_high)*between_high
+  let seen_far_above = seen_far_above + (1 - seen_far_above)*between_high
+  let between_low = (1 - above)*(trial lt low)*(trial gt far_low)
+  let far_low = far_low + (trial - far_low)*between_low
+  let z_far_low = z_far_low + (z - z_far_low)*between_low
+  let seen_far_below = seen_far_below + (1 - seen_far_below)*between_low
+  let nearer_high = above*(trial lt high)
+  let far_high = far_high + (high - far_high)*nearer_high
+  let z_far_high = z_far_high + (z_high - z_far_high)*nearer_high
+  let seen_far_above = seen_far_above + (seen_above - seen_far_above)*nearer_high
+  let high = high + (trial - high)*nearer_high
+  let z_high = z_high + (z - z_high)*nearer_high
+  let nearer_low = (1 - above)*(trial gt low)
+  let far_low = far_low + (low - far_low)*nearer_low
+  let z_far_low = z_far_low + (z_low - z_far_low)*nearer_low
+  let seen_far_below = seen_far_below + (seen_below - seen_far_below)*nearer_low
+  let low = low + (trial - low)*nearer_low
+  let z_low = z_low + (z - z_low)*nearer_low
   let seen_above = seen_above + above - seen_above*above
   let seen_below = seen_below + (1 - above) - seen_below*(1 - above)
-  echo "run $&run: trials $&trial V, above $&above"
+  echo "run $&run: trials $&trial V, above $&above, delays $&delay s"
+
+  * An end kept for a second bracketed run has its z halved (the Illinois rule), so that
+  * the interpolation cannot stall against it.
+  let kept_low = (kept_low + 1)*(1 - nearer_low)*both_old
+  let kept_high = (kept_high + 1)*(1 - nearer_high)*both_old
+  let z_low = z_low*(1 - 0.5*(kept_low ge 2))
+  let z_high = z_high*(1 - 0.5*(kept_high ge 2))
 
   * a threshold beyond an end of the range fails its search
   let beyond = (trial ge range)*(1 - above) + (trial le -range)*above
@@ -167,16 +186,39 @@ while running
     let before[2] = $texts[8]
     let before[3] = $texts[9]
     let next = -before/gain
-    echo "run 0: low-power gain $&gain, estimates $&next V"
+    echo "run 0: low-power gain $&gain, estimates $&next V, tau $&tau s"
     alterparam v_probe = 0
   else
-    * step towards each threshold with doubling steps, then bisect
-    let next = trial + step*(1 - 2*above)
+    * bracketed: the zero of z between the ends
     let both = seen_above*seen_below
-    let outside = (next le low) + (next ge high) + (step gt (high - low)/2)
-    let halving = (halving + both*outside) gt 0
-    let next = next*(1 - halving) + (low + high)/2*halving
+    let width = high - low
+    let guess = low + width*(0 - z_low)/(z_high - z_low)
+
+    * A guess near an end sets the trial at the resolution from that end, where it closes
+    * the bracket whenever the threshold lies within the resolution of the end, even if
+    * the guess itself was a little off.
+    let gap_low = guess - low
+    let gap_high = high - guess
+    let near_low = gap_low le gap_high
+    let to_low = near_low*(gap_low le (0.95*resolution + bet_span))
+    let to_high = (1 - near_low)*(gap_high le (0.95*resolution + bet_span))
+    let inside = guess + (low + 0.95*resolution - guess)*to_low + (high - 0.95*resolution - guess)*to_high
+
+    * one side only: step past the nearest decision by the distance that z gives
+    let nearest = high*seen_above + low*(1 - seen_above)
+    let z_nearest = z_high*seen_above + z_low*(1 - seen_above)
+    let farther = far_high*seen_above + far_low*(1 - seen_above)
+    let z_farther = z_far_high*seen_above + z_far_low*(1 - seen_above)
+    let seen_farther = seen_far_above*seen_above + seen_far_below*(1 - seen_above)
+    let usable = seen_farther*(abs(z_farther) gt 1.05*abs(z_nearest))
+    let reach = abs(z_nearest*(farther - nearest)/(z_farther - z_nearest + 1 - usable))
+    let outside_step = usable*1.2*reach + (1 - usable)*step
+    let outside_step = outside_step + (least_step - outside_step)*(outside_step lt least_step)
+    let outside_step = outside_step + (most_step - outside_step)*(outside_step gt most_step)
+    let outside = nearest + outside_step*(1 - 2*seen_above)
     let step = 2*step
+
+    let next = both*inside + (1 - both)*outside
   end
 
   * stay inside the range
@@ -196,12 +238,15 @@ if closed
   let offset_ln = middle[3]
   let shift = offset_ln - offset_lp
   let memory = (after_minus - after_plus)/2
+  let full_scale_shift = (after_minus + after_plus)/2 - offset_lp
   echo "offset_mv = $&offset_ln"
   echo "offset_lp_mv = $&offset_lp"
   echo "shift_mv = $&shift"
   echo "after_minus_mv = $&after_minus"
   echo "after_plus_mv = $&after_plus"
   echo "memory_mv = $&memory"
+  echo "after_full_scale_shift_mv = $&full_scale_shift"
+  echo "search_runs = $&run"
 else
   echo "search failed after $&run runs, from $&low V to $&high V"
 end
