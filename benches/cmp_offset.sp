@@ -11,8 +11,9 @@
 * second run at the preamplifier's own threshold, which still misses by the latch's offset.
 * Later trials are placed from the time at which the latch raises done, which grows as the
 * logarithm of one over its input imbalance. Each decision is mapped to
-* z = side*exp((delay_ref - delay)/tau), nearly linear in the distance from the threshold,
-* with tau a fixed share of the first run's decision time so that it scales with the corner.
+* z = side*exp((delay_ref - delay)/tau), nearly linear in the distance from the threshold.
+* tau starts as a fixed share of the first run's decision time, so that it scales with the
+* corner, and a slot's tau is raised whenever its threshold turns out farther than guessed.
 * A slot with decisions on one side only steps past the nearest one by the distance that its
 * two nearest z values give. A bracketed slot takes the zero of z between the bracket's ends,
 * and a guess near an end places the trial at the resolution from that end. A threshold is
@@ -32,17 +33,19 @@ let bet_span = 8u
 let first_step = 0.32m
 let least_step = 40u
 let most_step = 8m
-let tau_share = 0.019
+let tau_share = 0.022
 let zero = vector(4)*0
 let trial = zero
 let low = zero - range
 let high = zero + range
-let z_low = zero - 1
-let z_high = zero + 1
+let lead_low = zero
+let lead_high = zero
+let weight_low = zero + 1
+let weight_high = zero + 1
 let far_low = zero - range
 let far_high = zero + range
-let z_far_low = zero - 1
-let z_far_high = zero + 1
+let lead_far_low = zero
+let lead_far_high = zero
 let seen_above = zero
 let seen_below = zero
 let seen_far_above = zero
@@ -50,6 +53,8 @@ let seen_far_below = zero
 let step = zero + first_step
 let kept_low = zero
 let kept_high = zero
+let to_low = zero
+let to_high = zero
 let above = zero
 let delay = zero
 let before = zero
@@ -135,41 +140,48 @@ while running
 
   if run eq 0
     let delay_ref = mean(delay)
-    let tau = tau_share*delay_ref
+    let tau = zero + tau_share*delay_ref
   end
-  let z = (2*above - 1)*exp((delay_ref - delay)/tau)
+  let lead = delay_ref - delay
+
+  * A trial set at the resolution from an end that fell on that end's side found the
+  * threshold farther than its guess, so that slot's tau is raised.
+  let missed = to_low*(1 - above) + to_high*above
+  let tau = tau*(1 + 0.3*missed)
 
   let both_old = seen_above*seen_below
   let between_high = above*(trial gt high)*(trial lt far_high)
   let far_high = far_high + (trial - far_high)*between_high
-  let z_far_high = z_far_high + (z - z_far_high)*between_high
+  let lead_far_high = lead_far_high + (lead - lead_far_high)*between_high
   let seen_far_above = seen_far_above + (1 - seen_far_above)*between_high
   let between_low = (1 - above)*(trial lt low)*(trial gt far_low)
   let far_low = far_low + (trial - far_low)*between_low
-  let z_far_low = z_far_low + (z - z_far_low)*between_low
+  let lead_far_low = lead_far_low + (lead - lead_far_low)*between_low
   let seen_far_below = seen_far_below + (1 - seen_far_below)*between_low
   let nearer_high = above*(trial lt high)
   let far_high = far_high + (high - far_high)*nearer_high
-  let z_far_high = z_far_high + (z_high - z_far_high)*nearer_high
+  let lead_far_high = lead_far_high + (lead_high - lead_far_high)*nearer_high
   let seen_far_above = seen_far_above + (seen_above - seen_far_above)*nearer_high
   let high = high + (trial - high)*nearer_high
-  let z_high = z_high + (z - z_high)*nearer_high
+  let lead_high = lead_high + (lead - lead_high)*nearer_high
   let nearer_low = (1 - above)*(trial gt low)
   let far_low = far_low + (low - far_low)*nearer_low
-  let z_far_low = z_far_low + (z_low - z_far_low)*nearer_low
+  let lead_far_low = lead_far_low + (lead_low - lead_far_low)*nearer_low
   let seen_far_below = seen_far_below + (seen_below - seen_far_below)*nearer_low
   let low = low + (trial - low)*nearer_low
-  let z_low = z_low + (z - z_low)*nearer_low
+  let lead_low = lead_low + (lead - lead_low)*nearer_low
   let seen_above = seen_above + above - seen_above*above
   let seen_below = seen_below + (1 - above) - seen_below*(1 - above)
   echo "run $&run: trials $&trial V, above $&above, delays $&delay s"
 
-  * An end kept for a second bracketed run has its z halved (the Illinois rule), so that
-  * the interpolation cannot stall against it.
+  * An end kept for a second bracketed run has its weight halved (the Illinois rule), so
+  * that the interpolation cannot stall against it.
   let kept_low = (kept_low + 1)*(1 - nearer_low)*both_old
   let kept_high = (kept_high + 1)*(1 - nearer_high)*both_old
-  let z_low = z_low*(1 - 0.5*(kept_low ge 2))
-  let z_high = z_high*(1 - 0.5*(kept_high ge 2))
+  let weight_low = weight_low + (1 - weight_low)*nearer_low
+  let weight_high = weight_high + (1 - weight_high)*nearer_high
+  let weight_low = weight_low*(1 - 0.5*(kept_low ge 2))
+  let weight_high = weight_high*(1 - 0.5*(kept_high ge 2))
 
   * a threshold beyond an end of the range fails its search
   let beyond = (trial ge range)*(1 - above) + (trial le -range)*above
@@ -189,6 +201,12 @@ while running
     echo "run 0: low-power gain $&gain, estimates $&next V, tau $&tau s"
     alterparam v_probe = 0
   else
+    * z of each end from its lead in decision time
+    let z_low = 0 - exp(lead_low/tau)*weight_low
+    let z_high = exp(lead_high/tau)*weight_high
+    let z_far_low = 0 - exp(lead_far_low/tau)
+    let z_far_high = exp(lead_far_high/tau)
+
     * bracketed: the zero of z between the ends
     let both = seen_above*seen_below
     let width = high - low
@@ -200,8 +218,8 @@ while running
     let gap_low = guess - low
     let gap_high = high - guess
     let near_low = gap_low le gap_high
-    let to_low = near_low*(gap_low le (0.95*resolution + bet_span))
-    let to_high = (1 - near_low)*(gap_high le (0.95*resolution + bet_span))
+    let to_low = both*near_low*(gap_low le (0.95*resolution + bet_span))
+    let to_high = both*(1 - near_low)*(gap_high le (0.95*resolution + bet_span))
     let inside = guess + (low + 0.95*resolution - guess)*to_low + (high - 0.95*resolution - guess)*to_high
 
     * one side only: step past the nearest decision by the distance that z gives

@@ -510,3 +510,10 @@ CI over its CPU budget
 ----------------------
 
 The whole signoff run of signoff/sar.toml took 505 CPU-minutes on 8 cores with make duty beside it, and the CI run of the previous release 5193 s of wall time, against about 200 CPU-minutes and 30 minutes. Most of it is the comparator's offset search: cmp_offset runs at 33 points (30 mismatch samples and three corners) and the model runs the same deck at 31 (30 samples and tt), each a search of 9 to 13 transients of the extracted core over clocks c1 to c9. One such transient at tt, profiled with rusage on a quiet machine, took 2660 accepted and 960 rejected time points, 12168 Newton iterations and 20 CPU-s, of which 17.3 s were device loading (129 PSP devices), 1.3 s factoring and 0.35 s solving. The time points fall in clusters at every clock edge, reset release and regeneration, about 300 a period. Solver options, each on the same transient, gave the same decision, and the preamplifier output before the strobe moved by under 0.3 uV except with trap (3.1 uV): trtol=30 (2189 points, 17.4 CPU-s), reltol=2e-4 (2190 points, 18.3 CPU-s), method=trap (2058 points, 16.6 CPU-s), vntol=10 uV with abstol=0.1 nA (2661 points, 16.2 CPU-s), itl4=30 (no change). These runs were made side by side, so their CPU times are within about 20% of each other and of the first. None halves the time, and the search already needs about log2 of its range over its resolution in runs, so the budget is not met by the solver. It would need fewer comparator decks over the samples, which the locked rows' sample counts set, or a shorter comparator deck. In the CI runs of commits 5cca6db (6139 s, of which 5771 s in the spec check) and 577d138 (6054 s, 5687 s), signoff ran the benches in the order of the rows. The agreement bench, whose transistor half is one transient of 35 to 39 minutes in the two CI runs of 8446fb9 and 5cca6db, therefore started after the model's 31 runs and was the only bench of the run for about its last 20 minutes. In the second of these runs the model's fault run (signoff sim on six cores) ran beside it for its last 25 minutes. It stays open in signoff/pending as ci_cpu.
+
+Offset search stopped at ff_hot
+-------------------------------
+
+The model at ff_hot over 60 samples of seed 7 stopped in cmp_offset with a time step too small on avdd in samples 70020, 70021 and 70038, at 192 and 335 ns into a transient. signoff numbers sample k of seed N as N x 10000 + k, and sets the kit's mismatch seed to that number, so the bench deck was run alone at those seeds with the 2.2 pF loads of that time. Sample 70020 stopped in its fourth transient at 191.87 ns and sample 70021 in its fifth at 334.58 ns, each about 8.4 ns after the D2 or D4 strobe. In the last accepted steps the latch outputs rose together (0.22 and 0.24 V) towards their split, and the steps had grown to 0.8 to 1 ns, the ceiling that the 1 ns print step sets, against a regeneration time constant of about 0.15 ns at ff_hot. Every retry from that point failed down to 1.25e-21 s. The trial was not close to metastable: 41 trials of D2 in 2 uV steps around the failing one, each run alone over 200 ns, stopped only at the failing trial itself. The stop depends on the exact sequence of time points, so the failing transient ran through with trtol=7, with the default charge tolerance, with trap, without the bypass capacitor or with a 0.25 to 0.7 ns step ceiling, and sample 70021's transient ran through when it was run outside its search. The solver's own failure inside that step was not isolated.
+
+Both searches now run every transient with a 0.25 ns step ceiling, so that no step spans much more than a regeneration time constant. Sample 70020's search on the old deck with the ceiling ran to its end, and the new search on the array's plate loads ran through samples 70020, 70021 and 70038 at ff_hot without a stop. The ceiling costs about 17% of a transient (8.5 to 9.9 s on one ff_hot transient). The bisection had also gone on after the stop in sample 70021 with the decisions of the stopped transient and closed its search, so the search now checks that each transient reached its end and prints no figure when one did not.
