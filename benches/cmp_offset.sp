@@ -7,11 +7,10 @@
 * v_ln, and D7 gives the low-noise offset after the mode change.
 
 * The first run has every trial at 0 V and a probe step of 2 mV on D5 alone. The probe gives
-* the low-power gain, and each preamplifier output difference over that gain gives the
-* preamplifier's own threshold, which still misses by the latch's offset. Trials are placed
-* from the time at which the latch raises done, which grows as the logarithm of one over its
-* input imbalance. The decision times of D5 and D6 in the first run, 2 mV apart, give the
-* latch's share, which is added to every slot's second trial. Each decision is mapped to
+* the low-power gain, and each preamplifier output difference over that gain places the
+* second run at the preamplifier's own threshold, which still misses by the latch's offset.
+* Later trials are placed from the time at which the latch raises done, which grows as the
+* logarithm of one over its input imbalance. Each decision is mapped to
 * z = side*exp((delay_ref - delay)/tau), nearly linear in the distance from the threshold.
 * tau starts as a fixed share of the first run's decision time, so that it scales with the
 * corner, and a slot's tau is raised whenever its threshold turns out farther than guessed.
@@ -34,7 +33,6 @@ let bet_span = 8u
 let first_step = 0.32m
 let least_step = 40u
 let most_step = 8m
-let first_guess_limit = 3m
 let tau_share = 0.022
 let zero = vector(4)*0
 let trial = zero
@@ -104,12 +102,10 @@ while running
   let pre_out = v(xdut.outp) - v(xdut.outn)
   let m_time_d2 = 0
   let m_time_d4 = 0
-  let m_time_d5 = 0
   let m_time_d6 = 0
   let m_time_d7 = 0
   meas tran m_dec_d2 find v(dec) at=$&t_read_d2
   meas tran m_dec_d4 find v(dec) at=$&t_read_d4
-  meas tran m_dec_d5 find v(dec) at=$&t_read_d5
   meas tran m_dec_d6 find v(dec) at=$&t_read_d6
   meas tran m_dec_d7 find v(dec) at=$&t_read_d7
   meas tran m_out_d2 find pre_out at=$&t_before_d2
@@ -120,10 +116,9 @@ while running
   let half = avdd_level/2
   meas tran m_time_d2 when v(xdut.done)=$&half rise=1 from=$&t_strobe_d2 to=$&t_read_d2
   meas tran m_time_d4 when v(xdut.done)=$&half rise=1 from=$&t_strobe_d4 to=$&t_read_d4
-  meas tran m_time_d5 when v(xdut.done)=$&half rise=1 from=$&t_strobe_d5 to=$&t_read_d5
   meas tran m_time_d6 when v(xdut.done)=$&half rise=1 from=$&t_strobe_d6 to=$&t_read_d6
   meas tran m_time_d7 when v(xdut.done)=$&half rise=1 from=$&t_strobe_d7 to=$&t_read_d7
-  set texts = ( "$&m_dec_d2" "$&m_dec_d4" "$&m_dec_d6" "$&m_dec_d7" "$&m_out_d2" "$&m_out_d4" "$&m_out_d5" "$&m_out_d6" "$&m_out_d7" "$&m_time_d2" "$&m_time_d4" "$&m_time_d6" "$&m_time_d7" "$&m_time_d5" "$&m_dec_d5" )
+  set texts = ( "$&m_dec_d2" "$&m_dec_d4" "$&m_dec_d6" "$&m_dec_d7" "$&m_out_d2" "$&m_out_d4" "$&m_out_d5" "$&m_out_d6" "$&m_out_d7" "$&m_time_d2" "$&m_time_d4" "$&m_time_d6" "$&m_time_d7" )
   destroy all
   setplot const
 
@@ -204,29 +199,6 @@ while running
     let before[3] = $texts[9]
     let next = -before/gain
     echo "run 0: low-power gain $&gain, estimates $&next V, tau $&tau s"
-
-    * The probe decision D5 and D6 lie 2 mV apart about nearly the same threshold, so their
-    * decision times give D6's distance from it by the same law. The latch's share, the
-    * threshold less D6's estimate, moves every slot's second trial.
-    let probe_above = $texts[15] gt dvdd_level/2
-    let probe_delay = $texts[14] - t_strobe_d5
-    let probe_delay = probe_delay + (slot_length - probe_delay)*(probe_delay lt 0)
-    let lp_above = above[2]
-    let ratio = exp((probe_delay - delay[2])/tau[2])
-    let inverse = 1/ratio
-    let ok_up = probe_above*lp_above*(ratio lt 0.95)
-    let ok_down = (1 - probe_above)*(1 - lp_above)*(inverse lt 0.95)
-    let split = probe_above*(1 - lp_above)
-    let lp_estimate = next[2]
-    let lp_threshold = ok_up*(0 - probe_level*ratio/(1 - ratio*ok_up))
-    let lp_threshold = lp_threshold + ok_down*probe_level/(1 - inverse*ok_down)
-    let lp_threshold = lp_threshold + split*probe_level*ratio/(1 + ratio)
-    let lp_threshold = lp_threshold + (1 - ok_up - ok_down - split)*lp_estimate
-    let latch_share = lp_threshold - lp_estimate
-    let latch_share = latch_share + (first_guess_limit - latch_share)*(latch_share gt first_guess_limit)
-    let latch_share = latch_share - (first_guess_limit + latch_share)*(latch_share lt 0 - first_guess_limit)
-    let next = next + latch_share
-    echo "run 0: latch share $&latch_share V from the probe"
     alterparam v_probe = 0
   else
     * z of each end from its lead in decision time

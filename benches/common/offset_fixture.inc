@@ -24,12 +24,10 @@
 .csparam t_before_d7={t1+8.5*period-2n}
 .csparam t_strobe_d2={t1+2.5*period}
 .csparam t_strobe_d4={t1+4.5*period}
-.csparam t_strobe_d5={t1+5.5*period}
 .csparam t_strobe_d6={t1+6.5*period}
 .csparam t_strobe_d7={t1+8.5*period}
 .csparam t_read_d2={t1+3*period-1n}
 .csparam t_read_d4={t1+5*period-1n}
-.csparam t_read_d5={t1+6*period-1n}
 .csparam t_read_d6={t1+7*period-1n}
 .csparam t_read_d7={t1+9*period-1n}
 .csparam t_stop={t1+9*period}
