@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%.toml,$(CONFIGS))
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout demo test pytest signoff crossings duty cpu clean
+.PHONY: all rtl layout demo test pytest signoff crossings duty cpu offset-bisect clean
 
 all: rtl
 
@@ -87,6 +87,19 @@ cpu: rtl layout
 	python3 -m measure.cpu --base $(CPU_BASE) --jobs $(CPU_JOBS) \
 		--base-commit $$(git rev-parse --short $(BASE)) \
 		--head-commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo +changes)
+
+# Offset search against the bisection, on the 30 samples at tt and at every corner, outside CI
+OFFSET_BENCHES := cmp_offset cmp_offset_bisect
+OFFSET_SAMPLES ?= 30
+OFFSET_JOBS ?= 2
+
+offset-bisect: layout
+	@mkdir -p $(BUILD)/offset
+	signoff sim signoff/offset/offset.toml $(OFFSET_BENCHES) --corner tt,ss_cold,ff_hot --samples 0 -j $(OFFSET_JOBS) \
+		--out $(BUILD)/offset/corners > $(BUILD)/offset/corners.log 2>&1
+	signoff sim signoff/offset/offset.toml $(OFFSET_BENCHES) --corner tt --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) \
+		--out $(BUILD)/offset/samples > $(BUILD)/offset/samples.log 2>&1
+	python3 -m measure.offset_search $(BUILD)/offset/corners $(BUILD)/offset/samples --output doc/offset_search.csv
 
 clean:
 	rm -rf $(BUILD)

@@ -522,3 +522,10 @@ Top-plate common mode in a large bit step
 The array bench read a common-mode move of 1.37 mV at tt and 1.31 mV at ss_cold against the 1 mV row, with the extracted comparator on the plates (see "Top plate loaded by a nonlinear comparator input"). The input pair's well was tied to its common source. When a large step steers the tail to one side, the common source follows the lower gate, so the gate-to-well voltage of the device on the higher plate falls by the whole step while that of the other device stays put. The depletion charge under the higher gate (about 28 fF of gate-to-well capacitance over 0.45 V, or 12 fC) is therefore drawn from one plate alone, which moves the common mode of 4.2 pF a side by about 1.5 mV.
 
 The pair's well now sits on avdd. Both gates then see the well at a fixed potential, and a differential step moves their depletion charges by equal and opposite amounts. The quad's well net had to leave the drawn core at both ends, because its taps had no path to the rail, which had stopped an earlier attempt. The move now reads 0.70 mV at tt, 0.67 mV at ss_cold and 0.27 mV at ff_hot on the extracted core (signoff sim of cdac_steps at the three corners, one run each). The body effect raises the pair's threshold by some tens of millivolts, and the comparator's rows were run again on the changed core at the three corners without mismatch (gain 5.23 and LN noise 172.5 uV at their worst, the LP time constant 6.35 ns at ss_cold as before). Ten mismatch samples of cmp_offset at tt read a mode shift of -0.62 to +0.48 mV at 3 sigma, within the 0.9 mV row, and the layout passed DRC and LVS with the layout fault still caught.
+
+Offset search stopped at ff_hot
+-------------------------------
+
+The model at ff_hot over 60 samples of seed 7 stopped in cmp_offset with a time step too small on avdd in samples 70020, 70021 and 70038, at 192 and 335 ns into a transient. signoff numbers sample k of seed N as N x 10000 + k, and sets the kit's mismatch seed to that number, so the bench deck was run alone at those seeds with the 2.2 pF loads of that time. Sample 70020 stopped in its fourth transient at 191.87 ns and sample 70021 in its fifth at 334.58 ns, each about 8.4 ns after the D2 or D4 strobe. In the last accepted steps the latch outputs rose together (0.22 and 0.24 V) towards their split, and the steps had grown to 0.8 to 1 ns, the ceiling that the 1 ns print step sets, against a regeneration time constant of about 0.15 ns at ff_hot. Every retry from that point failed down to 1.25e-21 s. The trial was not close to metastable: 41 trials of D2 in 2 uV steps around the failing one, each run alone over 200 ns, stopped only at the failing trial itself. The stop depends on the exact sequence of time points, so the failing transient ran through with trtol=7, with the default charge tolerance, with trap, without the bypass capacitor or with a 0.25 to 0.7 ns step ceiling, and sample 70021's transient ran through when it was run outside its search. The solver's own failure inside that step was not isolated.
+
+Both searches now run every transient with a 0.25 ns step ceiling, so that no step spans much more than a regeneration time constant. Sample 70020's search on the old deck with the ceiling ran to its end, and the new search on the array's plate loads ran through samples 70020, 70021 and 70038 at ff_hot without a stop. The ceiling costs about 17% of a transient (8.5 to 9.9 s on one ff_hot transient). The bisection had also gone on after the stop in sample 70021 with the decisions of the stopped transient and closed its search, so the search now checks that each transient reached its end and prints no figure when one did not.
