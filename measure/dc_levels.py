@@ -47,29 +47,33 @@ def code_error(inputs, codes, per_level=2):
     return float(np.max(error)), fitted
 
 
+def report(found, conversions_expected=16):
+    """Print each code against its ideal, then code_error_lsb and gain_error_pct."""
+    if len(found) != conversions_expected:
+        raise RecordError(f"{len(found)} codes were presented, not {conversions_expected}")
+    for number, one in enumerate(found):
+        ideal = int(np.floor(one.input_v / LSB)) + 512
+        print(f"conversion {number}: input {one.input_v * 1e3:9.3f} mV, code {one.code:4d}, ideal {ideal:4d}")
+    volts = [one.input_v for one in found]
+    codes = [one.code for one in found]
+    error, fitted = code_error(volts, codes)
+    gain = gain_error(volts, codes)
+    print("error taken against the " + ("least-squares line" if fitted else "ideal transfer, as the line is off"))
+    print(f"code_error_lsb = {error:.4f}")
+    print(f"least-squares gain {100 * gain:+.3f}% against ideal")
+    print(f"gain_error_pct = {100 * abs(gain):.4f}", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", help="wrdata file of the adc_dc bench")
     parser.add_argument("--conversions", type=int, default=16)
     args = parser.parse_args(argv)
     try:
-        found = conversions(read_table(args.record))
-        if len(found) != args.conversions:
-            raise RecordError(f"{len(found)} codes were presented, not {args.conversions}")
-        for number, one in enumerate(found):
-            ideal = int(np.floor(one.input_v / LSB)) + 512
-            print(f"conversion {number}: input {one.input_v * 1e3:9.3f} mV, code {one.code:4d}, ideal {ideal:4d}")
-        volts = [one.input_v for one in found]
-        codes = [one.code for one in found]
-        error, fitted = code_error(volts, codes)
-        gain = gain_error(volts, codes)
+        report(conversions(read_table(args.record)), args.conversions)
     except RecordError as error:
         print(f"adc_dc: {error}", file=sys.stderr)
         return 1
-    print("error taken against the " + ("least-squares line" if fitted else "ideal transfer, as the line is off"))
-    print(f"code_error_lsb = {error:.4f}")
-    print(f"least-squares gain {100 * gain:+.3f}% against ideal")
-    print(f"gain_error_pct = {100 * abs(gain):.4f}")
     return 0
 
 

@@ -58,14 +58,20 @@ def edges(time, signal, threshold, rising=True):
     return found
 
 
+def logic_threshold(signal, name):
+    """Half the high level of a logic signal."""
+    threshold = 0.5 * float(np.max(signal))
+    if threshold <= 0:
+        raise RecordError(f"{name} never rises, so no logic level is known")
+    return threshold
+
+
 def conversions(table):
     """Each presented code with the input held when its sampling phase ended."""
     time = column(table, "time")
     sample = column(table, "v(sample)")
     valid = column(table, "v(valid)")
-    threshold = 0.5 * float(np.max(sample))
-    if threshold <= 0:
-        raise RecordError("the sample signal never rises, so no logic level is known")
+    threshold = logic_threshold(sample, "the sample signal")
     bits = np.array([column(table, name) for name in CODE_BITS]) > threshold
     ends = edges(time, sample, threshold, rising=False)
     starts = edges(time, valid, threshold, rising=True)
@@ -84,3 +90,17 @@ def conversions(table):
         value = float(np.interp(held, time, vdiff)) if vdiff is not None else float("nan")
         found.append(Conversion(before[-1], value, start, code))
     return found
+
+
+def strobe_plates(table, before=0.5e-9):
+    """Top-plate difference just before each comparator strobe (falling clock with cmp_en high)."""
+    time = column(table, "time")
+    clock = column(table, "v(clk)")
+    enable = column(table, "v(cmp_en)")
+    plates = column(table, "plates")
+    threshold = logic_threshold(clock, "the clock")
+    strobes = [when for when in edges(time, clock, threshold, rising=False)
+               if np.interp(when, time, enable) > threshold]
+    if not strobes:
+        raise RecordError("the record holds no strobe")
+    return np.array(strobes), np.interp(np.array(strobes) - before, time, plates)

@@ -52,6 +52,7 @@ set wr_singlescale
 set wr_vecnames
 run
 let vdiff = v(vinp_src) - v(vinn_src)
-linearize vdiff v(sample) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-wrdata codes.txt vdiff v(sample) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+let plates = v(xadc.topp) - v(xadc.topn)
+linearize vdiff plates v(clk) v(cmp_en) v(sample) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata codes.txt vdiff plates v(clk) v(cmp_en) v(sample) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc

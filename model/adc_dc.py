@@ -1,4 +1,4 @@
-"""Agreement of the converter model with the transistors."""
+"""DC levels on the whole converter and the model's agreement."""
 
 import argparse
 import os
@@ -12,12 +12,19 @@ import numpy as np
 
 from model import blocks, converter
 from model.bench import print_parameters
+from measure.dc_levels import report
 from measure.records import RecordError, conversions, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "agreement.sp"
+DECK = ROOT / "benches" / "adc_dc.sp"
 LEVELS = 16
+AGREEMENT_CORNER = "tt"
 NGSPICE_FAILURES = re.compile(r"(?im)^(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*fatal.*)$")
+
+# Solver options over [spice] by corner, each from the A/B against the reference setting in
+# the design failures record (Solver settings of the whole-converter decks). The agreement
+# corner keeps the reference setting, so that solver error is not counted against the model.
+CORNER_OPTIONS = {}
 
 
 def code_difference(transistor_codes, model_codes):
@@ -65,13 +72,26 @@ def expanded_deck(path, folder):
     return "\n".join(lines)
 
 
-def convert_on_transistors(folder, header, netlist):
-    """Input and code of each level from one ngspice run of the agreement deck."""
+def solver_options(corner, chosen=None):
+    """The .option line that the transistor deck adds over [spice], or None for the reference."""
+    if chosen == "reference" or (chosen is None and corner == AGREEMENT_CORNER):
+        return None
+    options = chosen or CORNER_OPTIONS.get(corner)
+    return f".option {options}" if options else None
+
+
+def convert_on_transistors(folder, header, netlist, options=None):
+    """Input and code of each level, and the record, from one ngspice run of the adc_dc deck."""
     folder = Path(folder)
     body = expanded_deck(DECK, folder)
-    title = f"* Model agreement on transistors at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}"
+    title = f"* DC levels on transistors at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}"
+    head = [title, f'.include "{header}"', f'.include "{netlist}"']
+
+    # Set the solver after the header, whose [spice] options a later line overrides
+    if options:
+        head.append(options)
     deck = folder / "transistors.sp"
-    deck.write_text("\n".join([title, f'.include "{header}"', f'.include "{netlist}"', body, ".end"]) + "\n")
+    deck.write_text("\n".join(head + [body, ".end"]) + "\n")
     (folder / "codes.txt").unlink(missing_ok=True)
 
     # Run ngspice with its log in the folder
@@ -81,13 +101,13 @@ def convert_on_transistors(folder, header, netlist):
     failures = NGSPICE_FAILURES.findall(log.read_text(errors="replace"))
     if done.returncode != 0 or failures:
         reason = failures[0].strip() if failures else f"exit code {done.returncode}"
-        raise RecordError(f"ngspice failed on the agreement deck: {reason}; see {log}")
+        raise RecordError(f"ngspice failed on the adc_dc deck: {reason}; see {log}")
 
     # Read the codes
     found = conversions(read_table(folder / "codes.txt"))
     if len(found) != LEVELS:
         raise RecordError(f"{len(found)} codes were presented, not {LEVELS}; see {log}")
-    return np.array([one.input_v for one in found]), np.array([one.code for one in found])
+    return found
 
 
 def convert_on_model(folder, inputs):
@@ -105,36 +125,45 @@ def child_cpu_seconds():
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--solver", help="'reference' for [spice] alone, or options over it, in place of the corner's")
+    parser.add_argument("--transistors-only", action="store_true", help="leave out the model at every corner")
     args = parser.parse_args(argv)
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    corner = os.environ.get("SIGNOFF_CORNER")
     try:
-        if not (args.folder and header and netlist):
-            raise RecordError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set, as signoff sets them")
+        if not (args.folder and header and netlist and corner):
+            raise RecordError("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER must be set, "
+                              "as signoff sets them")
         folder = Path(args.folder)
+        options = solver_options(corner, args.solver)
 
         # Convert on transistors
-        print(f"converting {LEVELS} levels on transistors", flush=True)
-        inputs, transistor_codes = convert_on_transistors(folder, header, netlist)
+        print(f"converting {LEVELS} levels on transistors at {corner} with "
+              f"{options or 'the reference solver setting'}", flush=True)
+        found = convert_on_transistors(folder, header, netlist, options)
         transistor_cpu = child_cpu_seconds()
         print(f"transistor run took {transistor_cpu:.0f} CPU-seconds", flush=True)
-        for number, (volts, code) in enumerate(zip(inputs, transistor_codes)):
-            print(f"level {number:2d}: input {volts * 1e3:9.3f} mV, transistors {code:4d}", flush=True)
+        report(found, LEVELS)
+        if corner != AGREEMENT_CORNER or args.transistors_only:
+            return 0
 
         # Convert on the model
         print("measuring the model's blocks and converting the same levels", flush=True)
+        inputs = np.array([one.input_v for one in found])
+        transistor_codes = np.array([one.code for one in found])
         model_folder = folder / "model"
         model_folder.mkdir(exist_ok=True)
         model_codes = convert_on_model(model_folder, inputs)
         print(f"model's block runs took {child_cpu_seconds() - transistor_cpu:.0f} CPU-seconds", flush=True)
         mean_lsb, max_lsb = code_difference(transistor_codes, model_codes)
     except (RecordError, blocks.BlockError, converter.ParameterError) as error:
-        print(f"agreement: {error}", file=sys.stderr)
+        print(f"adc_dc: {error}", file=sys.stderr)
         return 1
 
     for number, (volts, code, model_code) in enumerate(zip(inputs, transistor_codes, model_codes)):
         print(f"level {number:2d}: input {volts * 1e3:9.3f} mV, transistors {code:4d}, model {int(model_code):4d}")
-    print(f"mean_lsb = {mean_lsb:.4f}")
-    print(f"max_lsb = {max_lsb}")
+    print(f"agreement_mean_lsb = {mean_lsb:.4f}")
+    print(f"agreement_max_lsb = {max_lsb}")
     return 0
 
 
