@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%.toml,$(CONFIGS))
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout demo test pytest signoff crossings duty clean
+.PHONY: all rtl layout demo test pytest signoff crossings duty solver_ab clean
 
 all: rtl
 
@@ -71,3 +71,22 @@ duty: rtl layout
 
 clean:
 	rm -rf $(BUILD)
+
+# Solver A/B of the whole-converter decks that record codes, at the three corners, outside CI
+SOLVER_CORNERS := tt,ss_cold,ff_hot
+SOLVER_JOBS ?= 3
+
+solver_ab: rtl layout
+	@mkdir -p $(BUILD)/solver
+	signoff sim signoff/solver/solver.toml adc_dc_reference adc_dc_relaxed wake --corner $(SOLVER_CORNERS) \
+		--samples 0 -j $(SOLVER_JOBS) --out $(BUILD)/solver/reference | tee $(BUILD)/solver/reference.log
+	signoff sim signoff/solver/relaxed.toml wake --corner $(SOLVER_CORNERS) \
+		--samples 0 -j $(SOLVER_JOBS) --out $(BUILD)/solver/relaxed | tee $(BUILD)/solver/relaxed.log
+	@status=0; for corner in $$(echo $(SOLVER_CORNERS) | tr , " "); do \
+		echo "== adc_dc at $$corner"; \
+		python3 -m measure.solver_ab $(BUILD)/solver/reference/spec/adc_dc_reference/$$corner/codes.txt \
+			$(BUILD)/solver/reference/spec/adc_dc_relaxed/$$corner/codes.txt || status=1; \
+		echo "== wake at $$corner"; \
+		python3 -m measure.solver_ab $(BUILD)/solver/reference/spec/wake/$$corner/codes.txt \
+			$(BUILD)/solver/relaxed/spec/wake/$$corner/codes.txt || status=1; \
+	done; exit $$status

@@ -23,8 +23,9 @@ Rpd pd_src pd 50
 set wr_singlescale
 set wr_vecnames
 run
-linearize v(pd) v(sample) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-wrdata codes.txt v(pd) v(sample) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+let plates = v(xadc.topp) - v(xadc.topn)
+linearize plates v(clk) v(cmp_en) v(pd) v(sample) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata codes.txt plates v(clk) v(cmp_en) v(pd) v(sample) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 
 .end

@@ -510,3 +510,83 @@ CI over its CPU budget
 ----------------------
 
 The whole signoff run of signoff/sar.toml took 505 CPU-minutes on 8 cores with make duty beside it, and the CI run of the previous release 5193 s of wall time, against about 200 CPU-minutes and 30 minutes. Most of it is the comparator's offset search: cmp_offset runs at 33 points (30 mismatch samples and three corners) and the model runs the same deck at 31 (30 samples and tt), each a search of 9 to 13 transients of the extracted core over clocks c1 to c9. One such transient at tt, profiled with rusage on a quiet machine, took 2660 accepted and 960 rejected time points, 12168 Newton iterations and 20 CPU-s, of which 17.3 s were device loading (129 PSP devices), 1.3 s factoring and 0.35 s solving. The time points fall in clusters at every clock edge, reset release and regeneration, about 300 a period. Solver options, each on the same transient, gave the same decision, and the preamplifier output before the strobe moved by under 0.3 uV except with trap (3.1 uV): trtol=30 (2189 points, 17.4 CPU-s), reltol=2e-4 (2190 points, 18.3 CPU-s), method=trap (2058 points, 16.6 CPU-s), vntol=10 uV with abstol=0.1 nA (2661 points, 16.2 CPU-s), itl4=30 (no change). These runs were made side by side, so their CPU times are within about 20% of each other and of the first. None halves the time, and the search already needs about log2 of its range over its resolution in runs, so the budget is not met by the solver. It would need fewer comparator decks over the samples, which the locked rows' sample counts set, or a shorter comparator deck. In the CI runs of commits 5cca6db (6139 s, of which 5771 s in the spec check) and 577d138 (6054 s, 5687 s), signoff ran the benches in the order of the rows. The agreement bench, whose transistor half is one transient of 35 to 39 minutes in the two CI runs of 8446fb9 and 5cca6db, therefore started after the model's 31 runs and was the only bench of the run for about its last 20 minutes. In the second of these runs the model's fault run (signoff sim on six cores) ran beside it for its last 25 minutes. It stays open in signoff/pending as ci_cpu.
+
+Solver settings of the whole-converter decks
+--------------------------------------------
+
+The model's agreement is now read from adc_dc's own sixteen conversions, so a looser solver setting at tt would count solver error against the model. A looser setting is therefore used on a whole-converter deck only where every code of the deck, and the top-plate difference 0.5 ns before every strobe (the falling clock edge with cmp_en high), stay within 0.05 LSB (88 uV) of the reference setting at tt, ss_cold and ff_hot with no stop. The reference is reltol=1e-4 with gear ([spice] of signoff/sar.toml), and the setting under test is reltol=1e-3 with gear. adc_dc sets it with a .option line after the run's header, which ngspice takes over the header's (a small RC deck with both lines listed reltol 0.001 and gear). `make solver_ab` repeats the check, and it must be repeated when a cell changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Corner
+     - Setting
+     - Largest code difference (LSB)
+     - Largest change of the plate difference (LSB)
+     - Stops
+     - CPU-s
+   * - adc_dc
+     - tt
+     - reltol=1e-4
+     - reference
+     - reference
+     - 0
+     - 823
+   * - adc_dc
+     - tt
+     - reltol=1e-3
+     - 0
+     - 0.0047
+     - 0
+     - 429
+   * - adc_dc
+     - ss_cold
+     - reltol=1e-4
+     - reference
+     - reference
+     - 0
+     - 788
+   * - adc_dc
+     - ss_cold
+     - reltol=1e-3
+     - 0
+     - 0.0030
+     - 0
+     - 418
+   * - adc_dc
+     - ff_hot
+     - reltol=1e-4
+     - reference
+     - reference
+     - 0
+     - 856
+   * - adc_dc
+     - ff_hot
+     - reltol=1e-3
+     - 0
+     - 0.0042
+     - 0
+     - 431
+
+Each adc_dc run converted the sixteen levels (160 strobes) on the extracted comparator and bias with the sampler and array schematics, at commit 05151c3 of benches/adc_dc.sp with the plate columns, three runs at a time on one host beside other work. The reference at tt is the transistor run of `signoff sim signoff/sar.toml adc_dc --corner tt`, and those at ss_cold and ff_hot are the same deck run as a plain deck through signoff sim, whose CPU time includes about 4 s of extraction. The runs at reltol=1e-3 are `signoff sim signoff/solver/solver.toml adc_dc_relaxed` at the three corners. The codes and code_error_lsb (0.2011, 0.1921 and 0.2124 LSB) are the same at both settings. adc_dc now runs at reltol=1e-3 at ss_cold and ff_hot and keeps the reference at tt, which holds the agreement.
+
+The time of adc_dc fell as follows, in CPU-s of these runs (the agreement bench before the change was estimated as one more reference transient at tt plus the model's block runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+   * - tt
+     - 823 for adc_dc and about 940 for the agreement bench
+     - 938 (823 on transistors, 115 for the model's block runs)
+   * - ss_cold
+     - 789
+     - 413
+   * - ff_hot
+     - 856
+     - 426
+
+The agreement bench had converted sixteen code centres 63 LSB apart, and adc_dc converts eight levels a quarter LSB either side of their code centres, out to 455.75 LSB from mid-scale. On these levels at tt the model read agreement_mean_lsb 0.6875 and agreement_max_lsb 2, where the agreement bench had read 0.63 and 1 in the CI run of commit 577d138. The model's codes are one below the transistors' in five of the six lowest conversions and one or two above in five of the six highest, so the model's gain of about 0.2% above the transistors' (see DNL at the MSB transition at ff_hot) now meets the 2 LSB row exactly, at 801 mV (977 on transistors, 979 in the model).

@@ -24,7 +24,7 @@ NGSPICE_FAILURES = re.compile(r"(?im)^(error\b.*|.*timestep too small.*|.*simula
 # Solver options over [spice] by corner, each from the A/B against the reference setting in
 # the design failures record (Solver settings of the whole-converter decks). The agreement
 # corner keeps the reference setting, so that solver error is not counted against the model.
-CORNER_OPTIONS = {}
+CORNER_OPTIONS = {"ss_cold": "reltol=1e-3", "ff_hot": "reltol=1e-3"}
 
 
 def code_difference(transistor_codes, model_codes):
