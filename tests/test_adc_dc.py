@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from cases.records import CLOCK, LSB, ideal_code, write_record
+from cases.records import LSB, CLOCK, converter_table, ideal_code, strobe_record, write_record
 from conftest import ROOT, run_module
 from model import adc_dc
 from measure import solver_ab
@@ -73,24 +73,6 @@ def test_command_fails_outside_signoff(tmp_path):
     assert "code_error_lsb" not in run.stdout and "agreement_mean_lsb" not in run.stdout
 
 
-def strobe_record(path, plates_before):
-    """A record with a falling clock edge in every clock, cmp_en high in clocks 2 to 11."""
-    step = 0.25e-9
-    time = np.arange(0, 14 * CLOCK, step)
-    phase = np.mod(time, CLOCK)
-    clock = np.where(phase < CLOCK / 2, 1.2, 0.0)
-    enable = np.where((time >= 2 * CLOCK) & (time < 12 * CLOCK), 1.2, 0.0)
-    plates = np.zeros(time.shape)
-    for number, value in enumerate(plates_before):
-        start = (2 + number) * CLOCK
-        plates[(time >= start) & (time < start + CLOCK)] = value
-    names = ["time", "plates", "v(clk)", "v(cmp_en)"]
-    with open(path, "w") as stream:
-        stream.write(" ".join(names) + "\n")
-        np.savetxt(stream, np.vstack([time, plates, clock, enable]).T, fmt="%.9e")
-    return path
-
-
 def test_plates_are_read_before_each_strobe(tmp_path):
     levels = [0.1 * number - 0.4 for number in range(10)]
     strobes, plates = strobe_plates(read_table(strobe_record(tmp_path / "codes.txt", levels)))
@@ -104,19 +86,6 @@ def test_record_without_plates_fails(tmp_path):
     with pytest.raises(RecordError, match="no column"):
         strobe_plates(read_table(path))
 
-
-
-def converter_table(path, codes, plate_shift=0.0):
-    """A record of four conversions with a clock, cmp_en and plates as the bench writes them."""
-    volts = [(code - 511.5) * LSB for code in codes]
-    table = read_table(write_record(path, volts, codes))
-    time = table["time"]
-    phase = np.mod(time, CLOCK)
-    table["v(clk)"] = np.where(phase < CLOCK / 2, 1.2, 0.0)
-    clock_number = np.mod(np.floor(time / CLOCK) - 4, 14)
-    table["v(cmp_en)"] = np.where((clock_number >= 2) & (clock_number <= 11) & (time >= 4 * CLOCK), 1.2, 0.0)
-    table["plates"] = 1e-3 * np.sin(time / CLOCK) + plate_shift
-    return table
 
 
 CODES = [100, 400, 700, 1000]

@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from measure.records import read_table
+
 LSB = 1.8 / 1024
 CLOCK = 1 / 14e6
 LEVEL = 1.2
@@ -44,3 +46,34 @@ def write_record(path, inputs, codes, releases=(), sleeps=(), starts=None, step=
         stream.write(" ".join(names) + "\n")
         np.savetxt(stream, table, fmt="%.9e")
     return path
+
+
+def strobe_record(path, plates_before):
+    """A record with a falling clock edge in every clock, cmp_en high in clocks 2 to 11."""
+    step = 0.25e-9
+    time = np.arange(0, 14 * CLOCK, step)
+    phase = np.mod(time, CLOCK)
+    clock = np.where(phase < CLOCK / 2, LEVEL, 0.0)
+    enable = np.where((time >= 2 * CLOCK) & (time < 12 * CLOCK), LEVEL, 0.0)
+    plates = np.zeros(time.shape)
+    for number, value in enumerate(plates_before):
+        start = (2 + number) * CLOCK
+        plates[(time >= start) & (time < start + CLOCK)] = value
+    names = ["time", "plates", "v(clk)", "v(cmp_en)"]
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        np.savetxt(stream, np.vstack([time, plates, clock, enable]).T, fmt="%.9e")
+    return path
+
+
+def converter_table(path, codes, plate_shift=0.0):
+    """Table of one conversion a code, with a clock, cmp_en and plates as adc_dc writes them."""
+    volts = [(code - 511.5) * LSB for code in codes]
+    table = read_table(write_record(path, volts, codes))
+    time = table["time"]
+    phase = np.mod(time, CLOCK)
+    table["v(clk)"] = np.where(phase < CLOCK / 2, LEVEL, 0.0)
+    clock_number = np.mod(np.floor(time / CLOCK) - 4, 14)
+    table["v(cmp_en)"] = np.where((clock_number >= 2) & (clock_number <= 11) & (time >= 4 * CLOCK), LEVEL, 0.0)
+    table["plates"] = 1e-3 * np.sin(time / CLOCK) + plate_shift
+    return table
