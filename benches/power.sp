@@ -19,11 +19,33 @@ Rpd pd_src pd 50
 .tran 0.5n {60*tclk} 0 2n uic
 
 * average over conversions 1 to 3, from both analog sources
-.meas tran supply_current avg i(Vavdd) from={18*tclk} to={60*tclk}
-.meas tran reference_current avg i(Vvref) from={18*tclk} to={60*tclk}
-.meas tran valid_level max v(valid) from={18*tclk} to={60*tclk}
+.csparam average_from = {18*tclk}
+.csparam average_to = {60*tclk}
+.csparam supply = {vdd}
+.csparam reference = {vref}
+.csparam logic_high = {dvdd/2}
 
-* Give no figure when no code was presented, so a run whose logic never started fails
-.meas tran avg_uw param='valid_level > dvdd/2 ? -(supply_current*vdd + reference_current*vref)*1e6 : 1/0'
+* Measure in the control section, because .meas lines there are evaluated a second time
+* and a param measure then fails. No figure is printed when no code was presented, so a
+* run whose logic never started fails.
+.control
+set wr_singlescale
+set wr_vecnames
+run
+meas tran supply_current avg i(Vavdd) from=$&average_from to=$&average_to
+meas tran reference_current avg i(Vvref) from=$&average_from to=$&average_to
+meas tran valid_level max v(valid) from=$&average_from to=$&average_to
+if valid_level > logic_high
+  let power_uw = -(supply_current*supply + reference_current*reference)*1e6
+  echo "avg_uw = $&power_uw"
+else
+  echo "power: no code was presented"
+end
+
+* record codes and plates for the solver A/B
+let plates = v(xadc.topp) - v(xadc.topn)
+linearize plates v(clk) v(cmp_en) v(sample) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata codes.txt plates v(clk) v(cmp_en) v(sample) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.endc
 
 .end
