@@ -72,21 +72,29 @@ duty: rtl layout
 clean:
 	rm -rf $(BUILD)
 
-# Solver A/B of the whole-converter decks that record codes, at the three corners, outside CI
+# Solver A/B of the whole-converter decks at the three corners, outside CI. The reference runs
+# take copies of the plain decks without their own .option line.
 SOLVER_CORNERS := tt,ss_cold,ff_hot
+SOLVER_DECKS := wake power sleep
 SOLVER_JOBS ?= 3
 
 solver_ab: rtl layout
-	@mkdir -p $(BUILD)/solver
-	signoff sim signoff/solver/solver.toml adc_dc_reference adc_dc_relaxed wake --corner $(SOLVER_CORNERS) \
-		--samples 0 -j $(SOLVER_JOBS) --out $(BUILD)/solver/reference | tee $(BUILD)/solver/reference.log
-	signoff sim signoff/solver/relaxed.toml wake --corner $(SOLVER_CORNERS) \
-		--samples 0 -j $(SOLVER_JOBS) --out $(BUILD)/solver/relaxed | tee $(BUILD)/solver/relaxed.log
+	@mkdir -p $(BUILD)/solver/decks
+	@for deck in $(SOLVER_DECKS); do \
+		sed -e '/^\.option /d' -e 's#^\.include common/#.include $$ROOT/benches/common/#' benches/$$deck.sp \
+			> $(BUILD)/solver/decks/$$deck.sp; \
+	done
+	signoff sim signoff/solver/solver.toml adc_dc_reference adc_dc_relaxed $(addsuffix _reference,$(SOLVER_DECKS)) \
+		--corner $(SOLVER_CORNERS) --samples 0 -j $(SOLVER_JOBS) --out $(BUILD)/solver/reference | tee $(BUILD)/solver/reference.log
+	signoff sim signoff/solver/relaxed.toml $(SOLVER_DECKS) \
+		--corner $(SOLVER_CORNERS) --samples 0 -j $(SOLVER_JOBS) --out $(BUILD)/solver/relaxed | tee $(BUILD)/solver/relaxed.log
 	@status=0; for corner in $$(echo $(SOLVER_CORNERS) | tr , " "); do \
 		echo "== adc_dc at $$corner"; \
 		python3 -m measure.solver_ab $(BUILD)/solver/reference/spec/adc_dc_reference/$$corner/codes.txt \
 			$(BUILD)/solver/reference/spec/adc_dc_relaxed/$$corner/codes.txt || status=1; \
-		echo "== wake at $$corner"; \
-		python3 -m measure.solver_ab $(BUILD)/solver/reference/spec/wake/$$corner/codes.txt \
-			$(BUILD)/solver/relaxed/spec/wake/$$corner/codes.txt || status=1; \
-	done; exit $$status
+		for deck in wake power; do \
+			echo "== $$deck at $$corner"; \
+			python3 -m measure.solver_ab $(BUILD)/solver/reference/spec/$${deck}_reference/$$corner/codes.txt \
+				$(BUILD)/solver/relaxed/spec/$$deck/$$corner/codes.txt || status=1; \
+		done; \
+	done; grep -h '^sleep' $(BUILD)/solver/reference.log $(BUILD)/solver/relaxed.log; exit $$status

@@ -2,6 +2,10 @@
 
 .include common/converter.inc
 
+* Relax the solver over [spice]. At the three corners every code and every plate difference
+* before a strobe stayed within 0.05 LSB of reltol=1e-4 (make solver_ab).
+.option reltol=1e-3
+
 * level at a code centre, 170.5 LSB above zero
 .param lsb = {1.8/1024}
 .param level = {170.5*lsb}

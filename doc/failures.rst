@@ -514,64 +514,197 @@ The whole signoff run of signoff/sar.toml took 505 CPU-minutes on 8 cores with m
 Solver settings of the whole-converter decks
 --------------------------------------------
 
-The model's agreement is now read from adc_dc's own sixteen conversions, so a looser solver setting at tt would count solver error against the model. A looser setting is therefore used on a whole-converter deck only where every code of the deck, and the top-plate difference 0.5 ns before every strobe (the falling clock edge with cmp_en high), stay within 0.05 LSB (88 uV) of the reference setting at tt, ss_cold and ff_hot with no stop. The reference is reltol=1e-4 with gear ([spice] of signoff/sar.toml), and the setting under test is reltol=1e-3 with gear. adc_dc sets it with a .option line after the run's header, which ngspice takes over the header's (a small RC deck with both lines listed reltol 0.001 and gear). `make solver_ab` repeats the check, and it must be repeated when a cell changes.
+The model's agreement is now read from adc_dc's own sixteen conversions, so a looser solver setting at tt would count solver error against the model. A looser setting is therefore used on a whole-converter deck only where every code of the deck, and the top-plate difference 0.5 ns before every strobe (the falling clock edge with cmp_en high), stay within 0.05 LSB (88 uV) of the reference setting at tt, ss_cold and ff_hot with no stop. The reference is reltol=1e-4 with gear ([spice] of signoff/sar.toml), and the setting under test is reltol=1e-3 with gear. A deck sets it with a .option line, which follows the run's header in the composed deck, and ngspice takes the later value (a small RC deck with both lines listed reltol 0.001 and gear). `make solver_ab` repeats the check, and it must be repeated when a cell changes.
 
 .. list-table::
    :header-rows: 1
 
    * - Deck
      - Corner
-     - Setting
+     - reltol
      - Largest code difference (LSB)
      - Largest change of the plate difference (LSB)
      - Stops
      - CPU-s
    * - adc_dc
      - tt
-     - reltol=1e-4
+     - 1e-4
      - reference
      - reference
      - 0
      - 823
    * - adc_dc
      - tt
-     - reltol=1e-3
+     - 1e-3
      - 0
      - 0.0047
      - 0
      - 429
    * - adc_dc
      - ss_cold
-     - reltol=1e-4
+     - 1e-4
      - reference
      - reference
      - 0
-     - 788
+     - 789
    * - adc_dc
      - ss_cold
-     - reltol=1e-3
+     - 1e-3
      - 0
      - 0.0030
      - 0
      - 418
    * - adc_dc
      - ff_hot
-     - reltol=1e-4
+     - 1e-4
      - reference
      - reference
      - 0
      - 856
    * - adc_dc
      - ff_hot
-     - reltol=1e-3
+     - 1e-3
      - 0
      - 0.0042
      - 0
      - 431
+   * - wake
+     - tt
+     - 1e-4
+     - reference
+     - reference
+     - 0
+     - 339
+   * - wake
+     - tt
+     - 1e-3
+     - 0
+     - 0.0020
+     - 0
+     - 186
+   * - wake
+     - ss_cold
+     - 1e-4
+     - reference
+     - reference
+     - 0
+     - 333
+   * - wake
+     - ss_cold
+     - 1e-3
+     - 0
+     - 0.0004
+     - 0
+     - 191
+   * - wake
+     - ff_hot
+     - 1e-4
+     - reference
+     - reference
+     - 0
+     - 315
+   * - wake
+     - ff_hot
+     - 1e-3
+     - 0
+     - 0.0018
+     - 0
+     - 197
+   * - power
+     - tt
+     - 1e-4
+     - reference
+     - reference
+     - 0
+     - 223
+   * - power
+     - tt
+     - 1e-3
+     - 0
+     - 0.0026
+     - 0
+     - 106
+   * - power
+     - ss_cold
+     - 1e-4
+     - reference
+     - reference
+     - 0
+     - 199
+   * - power
+     - ss_cold
+     - 1e-3
+     - 0
+     - 0.0014
+     - 0
+     - 100
+   * - power
+     - ff_hot
+     - 1e-4
+     - reference
+     - reference
+     - 0
+     - 202
+   * - power
+     - ff_hot
+     - 1e-3
+     - none
+     - none
+     - 1
+     - 28
+   * - sleep
+     - tt
+     - 1e-4
+     - no decision
+     - no decision
+     - 0
+     - 34
+   * - sleep
+     - tt
+     - 1e-3
+     - no decision
+     - no decision
+     - 0
+     - 22
+   * - sleep
+     - ss_cold
+     - 1e-4
+     - no decision
+     - no decision
+     - 0
+     - 37
+   * - sleep
+     - ss_cold
+     - 1e-3
+     - no decision
+     - no decision
+     - 0
+     - 23
+   * - sleep
+     - ff_hot
+     - 1e-4
+     - no decision
+     - no decision
+     - 0
+     - 40
+   * - sleep
+     - ff_hot
+     - 1e-3
+     - no decision
+     - no decision
+     - 0
+     - 27
 
-Each adc_dc run converted the sixteen levels (160 strobes) on the extracted comparator and bias with the sampler and array schematics, at commit 05151c3 of benches/adc_dc.sp with the plate columns, three runs at a time on one host beside other work. The reference at tt is the transistor run of `signoff sim signoff/sar.toml adc_dc --corner tt`, and those at ss_cold and ff_hot are the same deck run as a plain deck through signoff sim, whose CPU time includes about 4 s of extraction. The runs at reltol=1e-3 are `signoff sim signoff/solver/solver.toml adc_dc_relaxed` at the three corners. The codes and code_error_lsb (0.2011, 0.1921 and 0.2124 LSB) are the same at both settings. adc_dc now runs at reltol=1e-3 at ss_cold and ff_hot and keeps the reference at tt, which holds the agreement.
+Every run simulated the extracted comparator and bias with the sampler and array schematics, three at a time on one host beside other work, so the CPU times compare within about 20%. The adc_dc rows count the transistor run alone. The other rows are the CPU time of signoff sim for one bench at one corner, which includes about 4 s of extraction, and so does the adc_dc reference at ss_cold and ff_hot, less those 4 s. The runs were:
 
-The time of adc_dc fell as follows, in CPU-s of these runs (the agreement bench before the change was estimated as one more reference transient at tt plus the model's block runs):
+- adc_dc at reltol=1e-4: `signoff sim signoff/sar.toml adc_dc` at tt, and the same deck as a plain bench at ss_cold and ff_hot (commit 05151c3 of benches/adc_dc.sp); at reltol=1e-3: `signoff sim signoff/solver/solver.toml adc_dc_relaxed`, 160 strobes at each corner. code_error_lsb was 0.2011, 0.1921 and 0.2124 LSB at both settings.
+- wake, power and sleep at reltol=1e-4: signoff/sar.toml with the decks of commit bb0084d, and wake's reference again as `wake_reference` of signoff/solver/solver.toml, a copy of the deck without its .option line, whose codes and plate differences were the same as those of signoff/sar.toml and whose CPU times are given; at reltol=1e-3: signoff/solver/relaxed.toml. wake compared 6 codes and 60 strobes (wake_us 1.0675 us at both settings), power 3 codes and 40 strobes.
+- power at ff_hot and reltol=1e-3 stopped with a time step too small at 1.12 us, in the c11 decision of the first conversion.
+- sleep takes no decision (its release reaches c1 alone), so it has no code or plate difference to compare. Its iq_ua moved from 8.19 to 7.96 nA at tt, from 2.17 to 1.86 nA at ss_cold and from 290.8 to 290.5 nA at ff_hot.
+
+adc_dc now runs at reltol=1e-3 at ss_cold and ff_hot and keeps the reference at tt, which holds the agreement. wake carries reltol=1e-3 in its deck at every corner. power keeps the reference because of its stop at ff_hot, and sleep keeps it because its figure moved by 15% at ss_cold and a run saves only about 13 CPU-s.
+
+The time of adc_dc fell as follows, in CPU-s (the agreement bench before the change is estimated as one more reference transient at tt plus the model's block runs, and was not run):
 
 .. list-table::
    :header-rows: 1
@@ -588,5 +721,7 @@ The time of adc_dc fell as follows, in CPU-s of these runs (the agreement bench 
    * - ff_hot
      - 856
      - 426
+
+The runs after the change are `signoff sim signoff/sar.toml adc_dc` at each corner.
 
 The agreement bench had converted sixteen code centres 63 LSB apart, and adc_dc converts eight levels a quarter LSB either side of their code centres, out to 455.75 LSB from mid-scale. On these levels at tt the model read agreement_mean_lsb 0.6875 and agreement_max_lsb 2, where the agreement bench had read 0.63 and 1 in the CI run of commit 577d138. The model's codes are one below the transistors' in five of the six lowest conversions and one or two above in five of the six highest, so the model's gain of about 0.2% above the transistors' (see DNL at the MSB transition at ff_hot) now meets the 2 LSB row exactly, at 801 mV (977 on transistors, 979 in the model).
