@@ -21,9 +21,9 @@ LEVELS = 16
 AGREEMENT_CORNER = "tt"
 NGSPICE_FAILURES = re.compile(r"(?im)^(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*fatal.*)$")
 
-# Solver options over [spice] by corner, each from the A/B against the reference setting in
-# the design failures record (Solver settings of the whole-converter decks). The agreement
-# corner keeps the reference setting, so that solver error is not counted against the model.
+# Solver options over [spice] by corner, each passed by the A/B against the reference setting
+# (Design failures, Solver settings of the whole-converter decks). The agreement corner keeps
+# the reference setting, so that solver error is not counted against the model.
 CORNER_OPTIONS = {"ss_cold": "reltol=1e-3", "ff_hot": "reltol=1e-3"}
 
 
