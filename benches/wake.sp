@@ -2,6 +2,10 @@
 
 .include common/converter.inc
 
+* Relax the solver over [spice]. At the three corners every code and every plate difference
+* before a strobe stayed within 0.05 LSB of reltol=1e-4 (make solver_ab).
+.option reltol=1e-3
+
 * level at a code centre, 170.5 LSB above zero
 .param lsb = {1.8/1024}
 .param level = {170.5*lsb}
@@ -23,8 +27,9 @@ Rpd pd_src pd 50
 set wr_singlescale
 set wr_vecnames
 run
-linearize v(pd) v(sample) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-wrdata codes.txt v(pd) v(sample) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+let plates = v(xadc.topp) - v(xadc.topn)
+linearize plates v(clk) v(cmp_en) v(pd) v(sample) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata codes.txt plates v(clk) v(cmp_en) v(pd) v(sample) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 
 .end
