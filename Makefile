@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%.toml,$(CONFIGS))
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout demo test pytest signoff crossings duty clean
+.PHONY: all rtl layout demo test pytest signoff crossings duty population clean
 
 all: rtl
 
@@ -68,6 +68,19 @@ duty: rtl layout
 	signoff sim signoff/duty/duty.toml duty --corner tt --samples 0 --at sleep_clocks=$(DUTY_SLEEPS) -j $(DUTY_JOBS) \
 		--out $(BUILD)/duty/bursts | tee $(BUILD)/duty/bursts.log
 	python3 -m measure.duty $(BUILD)/duty/parts.log $(BUILD)/duty/bursts.log --output doc/duty.csv
+
+# The model on 60 mismatch samples a corner at a seed other than CI's, outside CI
+POPULATION_CORNERS := ff_hot,ss_cold
+POPULATION_SAMPLES := 60
+POPULATION_SEED := 7
+POPULATION_JOBS ?= 2
+
+population: layout
+	@mkdir -p $(BUILD)
+	signoff sim signoff/sar.toml model --corner $(POPULATION_CORNERS) --samples $(POPULATION_SAMPLES) \
+		--seed $(POPULATION_SEED) -j $(POPULATION_JOBS) --out $(BUILD)/population > $(BUILD)/population.log 2>&1; \
+	python3 -m model.population $(BUILD)/population --corners $(POPULATION_CORNERS) \
+		--samples $(POPULATION_SAMPLES) --seed $(POPULATION_SEED) --table doc/population.csv
 
 clean:
 	rm -rf $(BUILD)

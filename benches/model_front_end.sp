@@ -37,14 +37,14 @@ Rdn2 dn2_source dn2 50
 Rdn1 dn1_source dn1 50
 Rdn0 dn0_source dn0 50
 
-* comparator controls held as in the high phase of D1 to D6, clock low
+* comparator controls held as in the high phase of D1 to D6, clock low, after the
+* reset that the stimulus opens at the start
 Vbias_en bias_en_source 0 {dvdd}
 Rbias_en bias_en_source bias_en 50
 Ven en_source 0 {dvdd}
 Ren en_source en 50
 Vln ln_source 0 0
 Rln ln_source ln 50
-Vrst rst_source 0 0
 Rrst rst_source rst 50
 Vcmp_en cmp_en_source 0 0
 Rcmp_en cmp_en_source cmp_en 50
@@ -60,6 +60,9 @@ xadc avdd avss vref vinp vinn clk sample bias_en en ln rst cmp_en
 * A looser truncation error takes a fifth of the time points. The settled steps move by
 * under 1 uV and the held values by about 20 uV, both alike on the two plates.
 .option trtol=15
+
+* KLU takes about an eighth off the transient at tt, with every parameter within 1 uV.
+.option klu
 
 .control
 save v(xadc.topp) v(xadc.topn) v(vinp) v(vinn) v(vinp_source) v(vinn_source)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import blocks, converter
+from model import blocks, converter, front_end
 from measure.code_records import write_codes
 from measure.linearity import code_density
 from measure.records import RecordError
@@ -93,6 +93,11 @@ def main(argv=None):
         # parameters from the block runs
         parameters = blocks.measure(Path(folder))
         print_parameters(parameters)
+        steps = {name: parameters[name].value for name in ("step_p_dn", "step_n_dn", "step_p_up", "step_n_up")}
+        errors = front_end.bit_step_errors(steps)
+        for direction, error in errors.items():
+            print(f"bit step errors {direction}, bit 0 to 8, in LSB: " + " ".join(f"{value:+.4f}" for value in error))
+        step_error = front_end.step_error_lsb(steps)
         rng = np.random.default_rng(seed)
         print(f"noise seed {seed}")
 
@@ -116,6 +121,7 @@ def main(argv=None):
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = time.process_time() - started + children.ru_utime + children.ru_stime
+    print(f"step_error_lsb = {step_error:.4f}")
     print(f"sndr_db = {figures.sndr_db:.3f}")
     print(f"sfdr_db = {figures.sfdr_db:.3f}")
     print(f"enob = {figures.enob:.3f}")

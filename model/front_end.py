@@ -22,6 +22,7 @@ DROOP_GUARD = 2e-9
 TAIL_SETTLE = 150e-9
 READ_DELAY = CLOCK / 2
 STEP_WINDOW = CLOCK / 2
+RESET_RELEASE = 1e-9
 RAMP_START = 20e-9
 RAMP_LENGTH = 90e-9
 RAMP_SKIP = 12e-9
@@ -99,6 +100,7 @@ def schedule():
     """
     plan = Schedule()
     plan.sources["sample"] = Source("{dvdd}")
+    plan.sources["rst"] = Source("{dvdd}")
     plan.sources["vinp"] = Source(f"{COMMON_MODE}")
     plan.sources["vinn"] = Source(f"{COMMON_MODE}")
     for bit in BITS:
@@ -134,6 +136,11 @@ def schedule():
             plan.droop.append((start + DROOP_SETTLE, start + DROOP_WINDOW - DROOP_GUARD, state, level, 0.9 - level))
             start += DROOP_WINDOW
         return start
+
+    # Open the comparator's reset first, as c1 does in a conversion. In LP mode with the
+    # reset open, the node between the two halves of the pair's drain short has no DC path,
+    # and at ss_cold some mismatch draws found no operating point there.
+    plan.logic("rst", RESET_RELEASE, False)
 
     # charge the bootstrap capacitors in a first hold
     plan.logic("sample", 5e-9, False)
@@ -193,6 +200,27 @@ def half_bit_steps(sets):
                 lower = steps[f"step_{side}_{other}"][:bit].sum()
                 steps[f"step_{side}_{direction}"][bit] = sets[f"step_{side}_{direction}"][bit] - lower
     return steps
+
+
+def bit_step_errors(steps):
+    """Error of each bit's differential step against its binary share, in LSB, for dn and up.
+
+    The LSB of a direction is the sum of its nine steps over 511, as the array bench takes it.
+    """
+    moves = {"dn": np.asarray(steps["step_n_dn"]) - np.asarray(steps["step_p_dn"]),
+             "up": np.asarray(steps["step_p_up"]) - np.asarray(steps["step_n_up"])}
+    errors = {}
+    for direction, move in moves.items():
+        if move.shape != (9,) or np.any(move <= 0):
+            raise RecordError(f"the {direction} bit steps are not nine positive moves: {move}")
+        lsb = move.sum() / 511
+        errors[direction] = move / lsb - 2.0 ** np.arange(9)
+    return errors
+
+
+def step_error_lsb(steps):
+    """Largest |error| of a bit step against its binary share, in LSB, of either direction."""
+    return max(float(np.max(np.abs(error))) for error in bit_step_errors(steps).values())
 
 
 def read(path):

@@ -55,3 +55,28 @@ def test_half_bit_steps_are_solved_from_the_sets():
         assert solved[key] == pytest.approx(steps, abs=1e-12), key
     # the set of bit 8 alone ends within a few LSB of its start, not 440 mV away
     assert abs(sets["step_p_dn"][8]) < 5 * 1.7e-3
+
+
+def test_step_error_of_binary_steps_is_zero_and_a_wide_bit_shows():
+    units = 2.0 ** np.arange(9) * 0.9 / 1024
+    steps = {"step_p_dn": -units, "step_n_dn": units.copy(), "step_p_up": units.copy(), "step_n_up": -units}
+    print("reading the step error of binary steps, then of bit 8 half an LSB wide")
+    assert front_end.step_error_lsb(steps) == pytest.approx(0.0, abs=1e-12)
+
+    # half a differential LSB more on bit 8's dn step, all of it on the n plate; the
+    # direction's LSB grows by 0.5/511 with it
+    steps["step_n_dn"] = units.copy()
+    steps["step_n_dn"][8] += 0.9 / 1024
+    errors = front_end.bit_step_errors(steps)
+    assert errors["dn"][8] == pytest.approx(256.5 * 511 / 511.5 - 256, abs=1e-9)
+    assert np.max(np.abs(errors["up"])) == pytest.approx(0.0, abs=1e-12)
+    assert front_end.step_error_lsb(steps) == pytest.approx(256.5 * 511 / 511.5 - 256, abs=1e-9)
+
+
+def test_step_error_refuses_a_step_the_wrong_way():
+    units = 2.0 ** np.arange(9) * 0.9 / 1024
+    steps = {"step_p_dn": -units, "step_n_dn": units.copy(), "step_p_up": units.copy(), "step_n_up": -units}
+    steps["step_p_up"] = -units
+    steps["step_n_up"] = units.copy()
+    with pytest.raises(front_end.RecordError):
+        front_end.step_error_lsb(steps)
