@@ -510,3 +510,77 @@ CI over its CPU budget
 ----------------------
 
 The whole signoff run of signoff/sar.toml took 505 CPU-minutes on 8 cores with make duty beside it, and the CI run of the previous release 5193 s of wall time, against about 200 CPU-minutes and 30 minutes. Most of it is the comparator's offset search: cmp_offset runs at 33 points (30 mismatch samples and three corners) and the model runs the same deck at 31 (30 samples and tt), each a search of 9 to 13 transients of the extracted core over clocks c1 to c9. One such transient at tt, profiled with rusage on a quiet machine, took 2660 accepted and 960 rejected time points, 12168 Newton iterations and 20 CPU-s, of which 17.3 s were device loading (129 PSP devices), 1.3 s factoring and 0.35 s solving. The time points fall in clusters at every clock edge, reset release and regeneration, about 300 a period. Solver options, each on the same transient, gave the same decision, and the preamplifier output before the strobe moved by under 0.3 uV except with trap (3.1 uV): trtol=30 (2189 points, 17.4 CPU-s), reltol=2e-4 (2190 points, 18.3 CPU-s), method=trap (2058 points, 16.6 CPU-s), vntol=10 uV with abstol=0.1 nA (2661 points, 16.2 CPU-s), itl4=30 (no change). These runs were made side by side, so their CPU times are within about 20% of each other and of the first. None halves the time, and the search already needs about log2 of its range over its resolution in runs, so the budget is not met by the solver. It would need fewer comparator decks over the samples, which the locked rows' sample counts set, or a shorter comparator deck. In the CI runs of commits 5cca6db (6139 s, of which 5771 s in the spec check) and 577d138 (6054 s, 5687 s), signoff ran the benches in the order of the rows. The agreement bench, whose transistor half is one transient of 35 to 39 minutes in the two CI runs of 8446fb9 and 5cca6db, therefore started after the model's 31 runs and was the only bench of the run for about its last 20 minutes. In the second of these runs the model's fault run (signoff sim on six cores) ran beside it for its last 25 minutes. It stays open in signoff/pending as ci_cpu.
+
+Front end without an operating point at ss_cold
+-----------------------------------------------
+
+In a model run of 60 mismatch samples at each of ff_hot and ss_cold (signoff sim with seed 7), the front-end transient of ss_cold samples 70013, 70029, 70047 and 70060 stopped before its first time point: gmin stepping and source stepping failed, every node read nan, and the transient's own operating point ended with a time step too small. Sample 70013 was reproduced on its own, with signoff's ss_cold header and the option seed=70013, and its operating point alone was then solved with one control changed at a time. Each of these converged: 27 C in place of 0 C, the preamplifier's en low, the bias off, LN mode, and the reset closed. A nodeset of 0.2 V on the node between the two halves of the pair's drain short converged as well, and one on the LN capacitors' switched plates did not. The deck held the comparator in LP mode with its reset open from time zero, where that node sits between two NMOS switches that are off and has no DC path. At 0 C the leakage that places it is too small for the solver in some mismatch draws. The stimulus now holds the reset closed at time zero and opens it at 1 ns, as c1 does in a conversion, so the operating point is taken with the drain short closed. The front ends of all four samples then ran. At tt without mismatch every parameter of the front end moved by at most 1 uV, and the droop rates by at most 0.0011 mV/us. At tt with the option seed=10003 the front end's parameters moved by at most 0.25 uV, and the model read sndr_db 61.151 against 61.148 and dnl_lsb 0.2054 against 0.2085, the latter mostly from the new noise figures of cmp_noise.
+
+The population target then ran the model on the first 13 samples of seed 7 at ss_cold (make population with POPULATION_CORNERS=ss_cold and POPULATION_SAMPLES=13, doc/population.csv), and all 13 gave values, sample 70013 among them (sndr_db 60.836, dnl_lsb 0.305, step_error_lsb 0.090). Samples 70029, 70047 and 70060 were run on their own with signoff's ss_cold header and their option seeds. 70047 gave values (sndr_db 60.845, dnl_lsb 0.164). The run of 70029 passed its front end and cmp_noise and then stopped in cmp_offset, whose ninth transient ended with a time step too small at node avdd 492 ns in, the stop that the population run found at ff_hot. That deck's search is being reworked on its own and was not changed here, so 70029 stays a failing sample of seed 7.
+
+Latch noise referred through the DC gain
+----------------------------------------
+
+cmp_noise referred the latch's noise to the input through the preamplifier's DC gain, while the offset search's probe read a lower LP gain just before the strobe (F29). cmp_noise now reads the gain at the strobe in each mode from one transient through real high phases, with the extracted core, and refers the latch's noise through it. The transient runs a reset and two decisions at +5 mV and -5 mV in each mode, the first released by the logic's reset and the second by the decision before it, as in a conversion. The gain is the difference of the two outputs 0.5 ns before the falling clock edge over that of the inputs. Without mismatch it reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LP gain, DC
+     - LP gain at the strobe
+     - LN gain, DC
+     - LN gain at the strobe
+     - ln_uv with the DC gain
+     - ln_uv with the gain at the strobe
+   * - tt
+     - 5.856
+     - 5.608
+     - 5.882
+     - 5.469
+     - 164.8
+     - 165.6
+   * - ss_cold
+     - 5.184
+     - 4.588
+     - 5.354
+     - 4.273
+     - 167.3
+     - 169.8
+   * - ff_hot
+     - 6.316
+     - 5.929
+     - 6.152
+     - 6.065
+     - 176.7
+     - 176.9
+
+The ln_uv figures with the DC gain are from the deck as it was, with 2.2 pF on each input, and those with the gain at the strobe from the run of the new deck (signoff sim of cmp_noise at the three corners), whose inputs carry the array's cap_cmim area. The noise row still holds at every corner.
+
+The shortfall is settling. With a 200 ns high phase the same transient at ss_cold reads 5.173 and 5.345, within 0.2% of the DC gains. In the 71.4 ns clock the reset opens 12.4 to 12.9 ns after the rising edge, which leaves 22.3 to 22.9 ns to the strobe. A single pole with the AC time constants (6.34 ns in LP, 12.27 ns in LN) would reach 97% and 84% of the DC gain by then, and the transient reaches 88% and 80%. The rest is the preamplifier's common mode. After the release the common source rises by about 45 mV over 15 ns, the output common mode first falls to 0.095 V, and at the strobe it is still at 0.159 to 0.162 V in LP against 0.183 V at the operating point. The loads then carry about 87% of their settled current, and the pair's transconductance, close to weak inversion, follows that current.
+
+Model run over its CPU share
+----------------------------
+
+The plan gives a model run at most 40% of its CPU in the release 577d138 on the same host, with a front end of at most 60 CPU-s. The model was run at tt without mismatch from a copy of the tree before this change and from this tree, side by side on one host, each as python3 -m model.bench with signoff's tt header:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Before, CPU-s
+     - After, CPU-s
+   * - model_front_end
+     - 34.1
+     - 28.1
+   * - cmp_noise
+     - 9.5
+     - 14.3
+   * - cmp_offset
+     - 65.6
+     - 67.5
+   * - whole run
+     - 111.2
+     - 111.8
+
+The front end is about a sixth shorter with KLU, and its parameters moved by at most 1 uV. Shortening the release after each step set from half a clock to 25 ns saved 13 of its 3403 time points, because the points crowd at the edges and not in the flat part, and it moved bit 8's step by up to 15 uV at tt, so the release stays at half a clock. Without its transient through the high phases, cmp_noise takes 7 to 9 CPU-s at every corner, of which its two 40 ns latch transients took over half, and each operating point, AC sweep and noise analysis 0.3 to 0.6 CPU-s. The one transient that replaces them and reads the gains at the strobe adds about 5 CPU-s. The time-constant sweep that the model does not read costs 0.3 to 0.5 CPU-s a mode, so the model runs cmp_noise as it is rather than a deck of its own. The run therefore stays at its CPU in 577d138. With the offset search at half its time it would take about 78 CPU-s, 70% of the release, and the 40% share needs a front end of well under half its present 3400 time points.

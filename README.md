@@ -97,6 +97,7 @@ You need the tools of the chip machine: ngspice 45 with the IHP SG13G2 models un
 | `make test` | builds the logic image and the layout, runs the pytest tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make crossings` | runs each block's shortest bench at the four crossings of the ranges and writes doc/crossings_table.rst (outside CI, about 30 CPU-minutes) |
 | `make duty` | simulates the power, sleep and duty benches at tt and writes doc/duty.csv, power against duty cycle (outside CI, about 70 CPU-minutes) |
+| `make population` | runs the model on 60 mismatch samples at each of ff_hot and ss_cold at seed 7, another seed than CI's, and writes doc/population.csv with each run's figures and the reason of every run that gave no value (outside CI, about 4 CPU-hours) |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
