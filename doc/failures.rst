@@ -516,7 +516,7 @@ Front end without an operating point at ss_cold
 
 In a model run of 60 mismatch samples at each of ff_hot and ss_cold (signoff sim with seed 7), the front-end transient of ss_cold samples 70013, 70029, 70047 and 70060 stopped before its first time point: gmin stepping and source stepping failed, every node read nan, and the transient's own operating point ended with a time step too small. Sample 70013 was reproduced on its own, with signoff's ss_cold header and the option seed=70013, and its operating point alone was then solved with one control changed at a time. Each of these converged: 27 C in place of 0 C, the preamplifier's en low, the bias off, LN mode, and the reset closed. A nodeset of 0.2 V on the node between the two halves of the pair's drain short converged as well, and one on the LN capacitors' switched plates did not. The deck held the comparator in LP mode with its reset open from time zero, where that node sits between two NMOS switches that are off and has no DC path. At 0 C the leakage that places it is too small for the solver in some mismatch draws. The stimulus now holds the reset closed at time zero and opens it at 1 ns, as c1 does in a conversion, so the operating point is taken with the drain short closed. The front ends of all four samples then ran. At tt without mismatch every parameter of the front end moved by at most 1 uV, and the droop rates by at most 0.0011 mV/us. At tt with the option seed=10003 the front end's parameters moved by at most 0.25 uV, and the model read sndr_db 61.151 against 61.148 and dnl_lsb 0.2054 against 0.2085, the latter mostly from the new noise figures of cmp_noise.
 
-The population target then ran the model on the first 13 samples of seed 7 at ss_cold (make population with POPULATION_CORNERS=ss_cold and POPULATION_SAMPLES=13, doc/population.csv), and all 13 gave values, sample 70013 among them (sndr_db 60.836, dnl_lsb 0.305, step_error_lsb 0.090). Samples 70029, 70047 and 70060 were run on their own with signoff's ss_cold header and their option seeds. 70047 gave values (sndr_db 60.845, dnl_lsb 0.164). The run of 70029 passed its front end and cmp_noise and then stopped in cmp_offset, whose ninth transient ended with a time step too small at node avdd 492 ns in, the stop that the population run found at ff_hot. That deck's search is being reworked on its own and was not changed here, so 70029 stays a failing sample of seed 7.
+The population target then ran the model on the first 13 samples of seed 7 at ss_cold (make population with POPULATION_CORNERS=ss_cold and POPULATION_SAMPLES=13, doc/population.csv), and all 13 gave values, sample 70013 among them (sndr_db 60.836, dnl_lsb 0.305, step_error_lsb 0.090). Samples 70029, 70047 and 70060 were run on their own with signoff's ss_cold header and their option seeds. 70047 and 70060 gave values (sndr_db 60.845 and 60.783, dnl_lsb 0.164 and 0.314). The run of 70029 passed its front end and cmp_noise and then stopped in cmp_offset, whose ninth transient ended with a time step too small at node avdd 492 ns in, the stop that the population run found at ff_hot. That deck's search is being reworked on its own and was not changed here, so 70029 stays a failing sample of seed 7.
 
 Latch noise referred through the DC gain
 ----------------------------------------
