@@ -61,7 +61,7 @@ xadc avdd avss vref vinp vinn clk sample bias_en en ln rst cmp_en
 * under 1 uV and the held values by about 20 uV, both alike on the two plates.
 .option trtol=15
 
-* KLU takes about an eighth off the transient at tt, with every parameter within 1 uV.
+* KLU takes 12 to 18% off the transient at tt, with every parameter within 1 uV.
 .option klu
 
 .control

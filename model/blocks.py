@@ -18,6 +18,7 @@ FRONT_END_DECK = ROOT / "benches" / "model_front_end.sp"
 NOISE_DECK = ROOT / "benches" / "cmp_noise.sp"
 OFFSET_DECK = ROOT / "benches" / "cmp_offset.sp"
 CORNER_TEMPERATURE = "SIGNOFF_TEMP"
+NGSPICE_FAILURE = re.compile(r"(?m)^(Error.*|.*(?i:timestep too small).*|.*simulation\(s\) aborted.*)$")
 
 # Figures read from the comparator decks, as parameter: (printed name, scale to SI, unit)
 NOISE_FIGURES = {
@@ -95,9 +96,9 @@ def run_deck(name, deck, folder):
     if finished.returncode != 0:
         raise BlockError(f"{name}: ngspice exited with {finished.returncode}, see {log}")
     print(f"deck {name}: {cpu:.1f} CPU-s", flush=True)
-    for pattern in (r"(?m)^Error", r"simulation\(s\) aborted", r"(?i)timestep too small", r"run simulation\(s\) aborted"):
-        if re.search(pattern, text):
-            raise BlockError(f"{name}: ngspice reported a failure ({pattern}), see {log}")
+    failure = NGSPICE_FAILURE.search(text)
+    if failure:
+        raise BlockError(f"{name}: ngspice reported a failure ({failure[0].strip()}), see {log}")
     return DeckRun(name, cpu, log)
 
 

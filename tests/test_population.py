@@ -29,8 +29,7 @@ def test_every_run_counts_and_each_failure_keeps_its_reason(tmp_path):
     by_run = {(row["corner"], int(row["sample"])): row for row in rows}
     assert by_run[("ss_cold", 70001)]["status"] == "value"
     assert by_run[("ss_cold", 70001)]["sndr_db"] == "60.912"
-    assert "no operating point" not in by_run[("ss_cold", 70002)]["reason"]
-    assert by_run[("ss_cold", 70002)]["reason"].startswith("model_front_end: ngspice reported a failure")
+    assert by_run[("ss_cold", 70002)]["reason"].startswith("model_front_end: ngspice reported a failure (Error: Transient")
     assert "sndr_db" in by_run[("ff_hot", 70001)]["reason"]
     assert by_run[("ff_hot", 70002)]["reason"] == "no command.log in the run folder"
     assert by_run[("ss_cold", 70004)]["reason"] == "no run folder"

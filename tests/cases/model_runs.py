@@ -12,7 +12,7 @@ inl_lsb = 0.3310
 cpu_s = 119.4
 """
 
-FRONT_END_FAILURE_LOG = """model: model_front_end: ngspice reported a failure ((?m)^Error), see model_front_end.log
+FRONT_END_FAILURE_LOG = """model: model_front_end: ngspice reported a failure (Error: Transient op failed, timestep too small), see model_front_end.log
 """
 
 CUT_SHORT_LOG = """deck model_front_end: 31.0 CPU-s
