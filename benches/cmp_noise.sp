@@ -11,10 +11,11 @@
 * The sources carry a DC value for the operating point, the AC and the noise analyses, and a
 * waveform for the transient, which starts from the waveforms' values at time zero.
 
-* The charge tolerance is ngspice's own, 1e-14. At 1e-15 and 1e-16 the transient took 1.6 and
-* 2.2 times the CPU at ss_cold, with the gains at the strobe within 0.15% and the latch
-* integration times within 0.1%, since the decisions here have 5 mV of overdrive.
-.option trtol=15
+* The charge tolerance is cut so that the solver follows the latches' regeneration. At
+* ngspice's own 1e-14, ss_cold sample 70015 stopped with a time step too small 16 ns after
+* the first LN strobe. At 1e-16 the transient takes 1.4 times the CPU of 1e-15, with the
+* gains at the strobe and the latch integration times within 0.1%.
+.option chgtol=1e-15 trtol=15
 .param ln_level=0
 .param period=71.4n t1=5n lag=1n v_step=5m
 .param t2={t1+period} t3={t1+2*period} t4={t1+3*period} t5={t1+4*period} t6={t1+5*period}
