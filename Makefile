@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%.toml,$(CONFIGS))
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout demo test pytest signoff crossings duty cpu offset-bisect solver_ab clean
+.PHONY: all rtl layout demo test pytest signoff crossings duty cpu offset-bisect solver_ab population clean
 
 all: rtl
 
@@ -100,6 +100,19 @@ offset-bisect: layout
 	signoff sim signoff/offset/offset.toml $(OFFSET_BENCHES) --corner tt --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) \
 		--out $(BUILD)/offset/samples > $(BUILD)/offset/samples.log 2>&1
 	python3 -m measure.offset_search $(BUILD)/offset/corners $(BUILD)/offset/samples --output doc/offset_search.csv
+
+# The model on 60 mismatch samples a corner at a seed other than CI's, outside CI
+POPULATION_CORNERS := ff_hot,ss_cold
+POPULATION_SAMPLES := 60
+POPULATION_SEED := 7
+POPULATION_JOBS ?= 2
+
+population: layout
+	@mkdir -p $(BUILD)
+	signoff sim signoff/sar.toml model --corner $(POPULATION_CORNERS) --samples $(POPULATION_SAMPLES) \
+		--seed $(POPULATION_SEED) -j $(POPULATION_JOBS) --out $(BUILD)/population > $(BUILD)/population.log 2>&1; \
+	python3 -m model.population $(BUILD)/population --corners $(POPULATION_CORNERS) \
+		--samples $(POPULATION_SAMPLES) --seed $(POPULATION_SEED) --table doc/population.csv
 
 clean:
 	rm -rf $(BUILD)
