@@ -23,11 +23,15 @@ layout:
 	@mkdir -p $(BUILD)/layout
 	$(PYTHON_EXE) layout/comparator.py
 
-demo: rtl
-	@echo "Converting eight DC levels, each a quarter LSB either side, at the typical corner"
+# The logic image and the drawn blocks come first, since the converter's decks need both
+demo: rtl layout
+	@echo "== make demo: eight DC levels, each a quarter LSB either side, through the whole converter on"
+	@echo "   transistors at tt, then the same sixteen conversions through the converter model"
+	@echo "   (one core, about 16 CPU-minutes: 14 for the transistor run, 2 for the model's block runs)"
 	@mkdir -p $(BUILD)
-	signoff sim signoff/sar.toml adc_dc --corner tt | tee $(BUILD)/demo.log
-	python3 -m measure.dc_levels $(BUILD)/signoff/sar.sim.adc_dc/spec/adc_dc/tt/codes.txt
+	set -o pipefail; signoff sim signoff/sar.toml adc_dc --corner tt --samples 0 --out $(BUILD)/demo | tee $(BUILD)/demo.log
+	@echo "== codes against their ideal values"
+	python3 -m measure.dc_levels $(BUILD)/demo/spec/adc_dc/tt/codes.txt
 
 pytest:
 	python3 -m pytest -q tests
