@@ -516,7 +516,7 @@ Front end without an operating point at ss_cold
 
 In a model run of 60 mismatch samples at each of ff_hot and ss_cold (signoff sim with seed 7), the front-end transient of ss_cold samples 70013, 70029, 70047 and 70060 stopped before its first time point: gmin stepping and source stepping failed, every node read nan, and the transient's own operating point ended with a time step too small. Sample 70013 was reproduced on its own, with signoff's ss_cold header and the option seed=70013, and its operating point alone was then solved with one control changed at a time. Each of these converged: 27 C in place of 0 C, the preamplifier's en low, the bias off, LN mode, and the reset closed. A nodeset of 0.2 V on the node between the two halves of the pair's drain short converged as well, and one on the LN capacitors' switched plates did not. The deck held the comparator in LP mode with its reset open from time zero, where that node sits between two NMOS switches that are off and has no DC path. At 0 C the leakage that places it is too small for the solver in some mismatch draws. The stimulus now holds the reset closed at time zero and opens it at 1 ns, as c1 does in a conversion, so the operating point is taken with the drain short closed. The front ends of all four samples then ran. At tt without mismatch every parameter of the front end moved by at most 1 uV, and the droop rates by at most 0.0011 mV/us. At tt with the option seed=10003 the front end's parameters moved by at most 0.25 uV, and the model read sndr_db 61.151 against 61.148 and dnl_lsb 0.2054 against 0.2085, the latter mostly from the new noise figures of cmp_noise.
 
-The population target then ran the model on the first 13 samples of seed 7 at ss_cold (make population with POPULATION_CORNERS=ss_cold and POPULATION_SAMPLES=13, doc/population.csv), and all 13 gave values, sample 70013 among them (sndr_db 60.836, dnl_lsb 0.305, step_error_lsb 0.090). Samples 70029, 70047 and 70060 were run on their own with signoff's ss_cold header and their option seeds. 70047 and 70060 gave values (sndr_db 60.845 and 60.783, dnl_lsb 0.164 and 0.314). The run of 70029 passed its front end and cmp_noise and then stopped in cmp_offset, whose ninth transient ended with a time step too small at node avdd 492 ns in, the stop that the population run found at ff_hot. That deck's search is being reworked on its own and was not changed here, so 70029 stays a failing sample of seed 7.
+The population target then ran the model on the first 15 samples of seed 7 at ss_cold (make population with POPULATION_CORNERS=ss_cold and POPULATION_SAMPLES=15, doc/population.csv), and all 15 gave values, sample 70013 among them (sndr_db 60.836, dnl_lsb 0.305, step_error_lsb 0.090). Samples 70029, 70047 and 70060 were run on their own with signoff's ss_cold header and their option seeds. 70047 and 70060 gave values (sndr_db 60.845 and 60.783, dnl_lsb 0.164 and 0.314). The run of 70029 passed its front end and cmp_noise and then stopped in cmp_offset, whose ninth transient ended with a time step too small at node avdd 492 ns in, the stop that the seed 7 run had found at ff_hot. That deck's search is being reworked on its own and was not changed here, so 70029 stays a failing sample of seed 7.
 
 Latch noise referred through the DC gain
 ----------------------------------------
@@ -542,16 +542,16 @@ cmp_noise referred the latch's noise to the input through the preamplifier's DC 
      - 165.6
    * - ss_cold
      - 5.184
-     - 4.588
+     - 4.585
      - 5.354
-     - 4.273
+     - 4.267
      - 167.3
      - 169.8
    * - ff_hot
      - 6.316
      - 5.929
      - 6.152
-     - 6.065
+     - 6.064
      - 176.7
      - 176.9
 
@@ -571,16 +571,16 @@ The plan gives a model run at most 40% of its CPU in the release 577d138 on the 
      - Before, CPU-s
      - After, CPU-s
    * - model_front_end
-     - 34.1
-     - 28.1
+     - 39.1
+     - 32.2
    * - cmp_noise
-     - 9.5
-     - 14.3
+     - 7.7
+     - 15.2
    * - cmp_offset
-     - 65.6
-     - 67.5
+     - 64.1
+     - 64.3
    * - whole run
-     - 111.2
-     - 111.8
+     - 113.6
+     - 114.3
 
-The front end is about a sixth shorter with KLU, and its parameters moved by at most 1 uV. Shortening the release after each step set from half a clock to 25 ns saved 13 of its 3403 time points, because the points crowd at the edges and not in the flat part, and it moved bit 8's step by up to 15 uV at tt, so the release stays at half a clock. Without its transient through the high phases, cmp_noise takes 7 to 9 CPU-s at every corner, of which its two 40 ns latch transients took over half, and each operating point, AC sweep and noise analysis 0.3 to 0.6 CPU-s. The one transient that replaces them and reads the gains at the strobe adds about 5 CPU-s. The time-constant sweep that the model does not read costs 0.3 to 0.5 CPU-s a mode, so the model runs cmp_noise as it is rather than a deck of its own. The run therefore stays at its CPU in 577d138. With the offset search at half its time it would take about 78 CPU-s, 70% of the release, and the 40% share needs a front end of well under half its present 3400 time points.
+The front end is about a sixth shorter with KLU, and its parameters moved by at most 1 uV. Shortening the release after each step set from half a clock to 25 ns saved 13 of its 3403 time points, because the points crowd at the edges and not in the flat part, and it moved bit 8's step by up to 15 uV at tt, so the release stays at half a clock. Without its transient through the high phases, cmp_noise takes 7 to 9 CPU-s at every corner, of which its two 40 ns latch transients took over half, and each operating point, AC sweep and noise analysis 0.3 to 0.6 CPU-s. The one transient that replaces them and reads the gains at the strobe adds about 8 CPU-s. ngspice's default charge tolerance would take about 40% off it, but it stopped ss_cold sample 70015 during a regeneration, so the deck keeps 1e-15. The time-constant sweep that the model does not read costs 0.3 to 0.5 CPU-s a mode, so the model runs cmp_noise as it is rather than a deck of its own. The run therefore stays at its CPU in 577d138. With the offset search at half its time it would take about 82 CPU-s, 72% of the release, and the 40% share needs a front end of well under half its present 3400 time points.
