@@ -82,13 +82,14 @@ duty: rtl layout
 # both see the same load, and doc/cpu.csv takes CI's estimate for each and their ratio
 BASE ?= 577d138
 CPU_JOBS ?= 4
+CPU_BENCHES ?=
 CPU_BASE := $(BUILD)/cpu/base
 
 cpu: rtl layout
 	rm -rf $(CPU_BASE) && mkdir -p $(CPU_BASE)
 	git archive $(BASE) | tar -x -C $(CPU_BASE)
 	$(MAKE) -C $(CPU_BASE) rtl layout
-	python3 -m measure.cpu --base $(CPU_BASE) --jobs $(CPU_JOBS) \
+	python3 -m measure.cpu --base $(CPU_BASE) --jobs $(CPU_JOBS) $(if $(CPU_BENCHES),--only $(CPU_BENCHES)) \
 		--base-commit $$(git rev-parse --short $(BASE)) \
 		--head-commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo +changes)
 
