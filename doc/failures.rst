@@ -516,4 +516,12 @@ Offset search stopped at ff_hot
 
 The model at ff_hot over 60 samples of seed 7 stopped in cmp_offset with a time step too small on avdd in samples 70020, 70021 and 70038, at 192 and 335 ns into a transient. signoff numbers sample k of seed N as N x 10000 + k, and sets the kit's mismatch seed to that number, so the bench deck was run alone at those seeds with the 2.2 pF loads of that time. Sample 70020 stopped in its fourth transient at 191.87 ns and sample 70021 in its fifth at 334.58 ns, each about 8.4 ns after the D2 or D4 strobe. In the last accepted steps the latch outputs rose together (0.22 and 0.24 V) towards their split, and the steps had grown to 0.8 to 1 ns, the ceiling that the 1 ns print step sets, against a regeneration time constant of about 0.15 ns at ff_hot. Every retry from that point failed down to 1.25e-21 s. The trial was not close to metastable: 41 trials of D2 in 2 uV steps around the failing one, each run alone over 200 ns, stopped only at the failing trial itself. The stop depends on the exact sequence of time points, so the failing transient ran through with trtol=7, with the default charge tolerance, with trap, without the bypass capacitor or with a 0.25 to 0.7 ns step ceiling, and sample 70021's transient ran through when it was run outside its search. The solver's own failure inside that step was not isolated.
 
-Both searches now run every transient with a 0.25 ns step ceiling, so that no step spans much more than a regeneration time constant. Sample 70020's search on the old deck with the ceiling ran to its end, and the new search on the array's plate loads ran through samples 70020, 70021 and 70038 at ff_hot without a stop. The ceiling costs about 17% of a transient (8.5 to 9.9 s on one ff_hot transient). The bisection had also gone on after the stop in sample 70021 with the decisions of the stopped transient and closed its search, so the search now checks that each transient reached its end and prints no figure when one did not.
+Both searches now run every transient with a 0.25 ns step ceiling, so that no step spans much more than a regeneration time constant. Sample 70020's search on the old deck with the ceiling ran to its end, and the new search on the array's plate loads ran through samples 70020, 70021 and 70038 at ff_hot without a stop (9, 11 and 9 transients, 97 to 118 CPU-s each). The ceiling costs about 17% of a transient (8.5 to 9.9 s on one ff_hot transient). The bisection had also gone on after the stop in sample 70021 with the decisions of the stopped transient and closed its search, so the search now checks that each transient reached its end and prints no figure when one did not.
+
+Offset search over five transients a sample
+-------------------------------------------
+
+The plan allows the offset search at most 5 transients a sample on average. The search that places its trials from the latch's decision time took 6.57 on the 30 mismatch samples at tt (5 to 9) and 5, 6 and 5 at tt, ss_cold and ff_hot without mismatch, against 10.0 (7 to 14) and 8, 9 and 8 for the bisection, with every threshold of the two within 15.5 uV of each other (doc/offset_search.csv, extracted core, 4.4 pF plate loads). At ff_hot the samples with about 2 mV of latch offset took 9 to 11 transients. One transient costs more than before: side by side at tt without mismatch, the new deck took 54.8 and 54.9 CPU-s for 5 transients and the old deck (2.2 pF loads, no step ceiling) 61.9 and 63.3 CPU-s for 8.
+
+Most samples lose two transients near the threshold. The decision time follows the logarithm of the input imbalance only within about 100 uV of the threshold. Farther out it flattens, by about half at tt and less at ff_hot, so the first interpolation from far ends lands 20 to 100 uV off. Within 20 uV, decisions above the threshold took up to 0.2 ns longer than those at the same distance below it in some samples, so an interpolation between the two sides misjudges a near end by up to twice its distance, and a trial set at the resolution from that end falls on its side again. Two changes did not help. A tau that is a fixed share of the first decision time (0.019, 0.022 and 0.024 were tried) fits one range of distance only. The latch's share taken from the first run's probe pair, D5 2 mV above D6, came out with the wrong sign at ff_hot and in one tt sample, because the probe decision lies where the law has flattened, so it was taken out. What is left to try is a per-slot fit of the law's slope and of its offset between the sides from the slot's own near decisions, and a second LP candidate in D5, which needs D6's threshold to stay within the resolution whichever way D5 decides.
+
