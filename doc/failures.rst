@@ -814,3 +814,13 @@ The plan gives a model run at most 40% of its CPU in the release 577d138 on the 
      - 114.3
 
 The front end is about a sixth shorter with KLU, and its parameters moved by at most 1 uV. Shortening the release after each step set from half a clock to 25 ns saved 13 of its 3403 time points, because the points crowd at the edges and not in the flat part, and it moved bit 8's step by up to 15 uV at tt, so the release stays at half a clock. Without its transient through the high phases, cmp_noise takes 7 to 9 CPU-s at every corner, of which its two 40 ns latch transients took over half, and each operating point, AC sweep and noise analysis 0.3 to 0.6 CPU-s. The one transient that replaces them and reads the gains at the strobe adds about 8 CPU-s. ngspice's default charge tolerance would take about 40% off it, but it stopped ss_cold sample 70015 during a regeneration, so the deck keeps 1e-15. The time-constant sweep that the model does not read costs 0.3 to 0.5 CPU-s a mode, so the model runs cmp_noise as it is rather than a deck of its own. The run therefore stays at its CPU in 577d138. With the offset search at half its time it would take about 82 CPU-s, 72% of the release, and the 40% share needs a front end of well under half its present 3400 time points.
+
+Both searches now run every transient with a 0.25 ns step ceiling, so that no step spans much more than a regeneration time constant. Sample 70020's search on the old deck with the ceiling ran to its end, and the new search on the array's plate loads ran through samples 70020, 70021 and 70038 at ff_hot without a stop (9, 11 and 9 transients, 97 to 118 CPU-s each). The ceiling costs about 17% of a transient (8.5 to 9.9 s on one ff_hot transient). The bisection had also gone on after the stop in sample 70021 with the decisions of the stopped transient and closed its search, so the search now checks that each transient reached its end and prints no figure when one did not.
+
+Offset search over five transients a sample
+-------------------------------------------
+
+The plan allows the offset search at most 5 transients a sample on average. The search that places its trials from the latch's decision time took 6.57 on the 30 mismatch samples at tt (5 to 9) and 5, 6 and 5 at tt, ss_cold and ff_hot without mismatch, against 10.0 (7 to 14) and 8, 9 and 8 for the bisection, with every threshold of the two within 15.5 uV of each other (doc/offset_search.csv, extracted core, 4.4 pF plate loads). At ff_hot the samples with about 2 mV of latch offset took 9 to 11 transients. One transient costs more than before: side by side at tt without mismatch, the new deck took 54.8 and 54.9 CPU-s for 5 transients and the old deck (2.2 pF loads, no step ceiling) 61.9 and 63.3 CPU-s for 8.
+
+Most samples lose two transients near the threshold. The decision time follows the logarithm of the input imbalance only within about 100 uV of the threshold. Farther out it flattens, by about half at tt and less at ff_hot, so the first interpolation from far ends lands 20 to 100 uV off. Within 20 uV, decisions above the threshold took up to 0.2 ns longer than those at the same distance below it in some samples, so an interpolation between the two sides misjudges a near end by up to twice its distance, and a trial set at the resolution from that end falls on its side again. Two changes did not help. A tau that is a fixed share of the first decision time (0.019, 0.022 and 0.024 were tried) fits one range of distance only. The latch's share taken from the first run's probe pair, D5 2 mV above D6, came out with the wrong sign at ff_hot and in one tt sample, because the probe decision lies where the law has flattened, so it was taken out. What is left to try is a per-slot fit of the law's slope and of its offset between the sides from the slot's own near decisions, and a second LP candidate in D5, which needs D6's threshold to stay within the resolution whichever way D5 decides.
+
