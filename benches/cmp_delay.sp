@@ -41,11 +41,11 @@ binp inp_s 0 v={vref/2+v(diff)/2}
 binn inn_s 0 v={vref/2-v(diff)/2}
 rinp inp_s inp 500
 rinn inn_s inn 500
-* array plates, two squares a side with a side's 2730 um2 of cap_cmim
-XCap1 inp avss cap_cmim w=37u l=37u
-XCap2 inp avss cap_cmim w=37u l=37u
-XCan1 inn avss cap_cmim w=37u l=37u
-XCan2 inn avss cap_cmim w=37u l=37u
+* array plates, two squares a side with the area and edge of a side's cap_cmim
+XCap1 inp avss cap_cmim w=37.34u l=37.34u
+XCap2 inp avss cap_cmim w=37.34u l=37.34u
+XCan1 inn avss cap_cmim w=37.34u l=37.34u
+XCan2 inn avss cap_cmim w=37.34u l=37.34u
 
 * clock, rising edges at t1 + k*period
 vclk clk_s 0 pulse(0 {dvdd} {t1-0.5n} 1n 1n {period/2-1n} {period})
