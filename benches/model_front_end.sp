@@ -52,8 +52,8 @@ Vclk clk_source 0 0
 Rclk clk_source clk 50
 XCdec dec avss cparasitic c=5f
 
-xadc avdd avss vref vinp vinn clk sample bias_en en ln rst cmp_en
-+ up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dec sar_adc
+xadc avdd avdd avss vref vinp vinn clk sample bias_en en ln rst cmp_en
++ up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dec sar_core
 
 .include stimulus.inc
 
