@@ -528,7 +528,14 @@ Offset search stopped at ff_hot
 
 The model at ff_hot over 60 samples of seed 7 stopped in cmp_offset with a time step too small on avdd in samples 70020, 70021 and 70038, at 192 and 335 ns into a transient. signoff numbers sample k of seed N as N x 10000 + k, and sets the kit's mismatch seed to that number, so the bench deck was run alone at those seeds with the 2.2 pF loads of that time. Sample 70020 stopped in its fourth transient at 191.87 ns and sample 70021 in its fifth at 334.58 ns, each about 8.4 ns after the D2 or D4 strobe. In the last accepted steps the latch outputs rose together (0.22 and 0.24 V) towards their split, and the steps had grown to 0.8 to 1 ns, the ceiling that the 1 ns print step sets, against a regeneration time constant of about 0.15 ns at ff_hot. Every retry from that point failed down to 1.25e-21 s. The trial was not close to metastable: 41 trials of D2 in 2 uV steps around the failing one, each run alone over 200 ns, stopped only at the failing trial itself. The stop depends on the exact sequence of time points, so the failing transient ran through with trtol=7, with the default charge tolerance, with trap, without the bypass capacitor or with a 0.25 to 0.7 ns step ceiling, and sample 70021's transient ran through when it was run outside its search. The solver's own failure inside that step was not isolated.
 
-Both searches now run every transient with a 0.25 ns step ceiling, so that no step spans much more than a regeneration time constant. Sample 70020's search on the old deck with the ceiling ran to its end, and the new search on the array's plate loads ran through samples 70020, 70021 and 70038 at ff_hot without a stop. The ceiling costs about 17% of a transient (8.5 to 9.9 s on one ff_hot transient). The bisection had also gone on after the stop in sample 70021 with the decisions of the stopped transient and closed its search, so the search now checks that each transient reached its end and prints no figure when one did not.
+Both searches now run every transient with a 0.25 ns step ceiling, so that no step spans much more than a regeneration time constant. Sample 70020's search on the old deck with the ceiling ran to its end, and the new search on the array's plate loads ran through samples 70020, 70021 and 70038 at ff_hot without a stop (9, 11 and 9 transients, 97 to 118 CPU-s each). The ceiling costs about 17% of a transient (8.5 to 9.9 s on one ff_hot transient). The bisection had also gone on after the stop in sample 70021 with the decisions of the stopped transient and closed its search, so the search now checks that each transient reached its end and prints no figure when one did not.
+
+Offset search over five transients a sample
+-------------------------------------------
+
+The plan allows the offset search at most 5 transients a sample on average. The search that places its trials from the latch's decision time took 6.57 on the 30 mismatch samples at tt (5 to 9) and 5, 6 and 5 at tt, ss_cold and ff_hot without mismatch, against 10.0 (7 to 14) and 8, 9 and 8 for the bisection, with every threshold of the two within 15.5 uV of each other (doc/offset_search.csv, extracted core, 4.4 pF plate loads). At ff_hot the samples with about 2 mV of latch offset took 9 to 11 transients. One transient costs more than before: side by side at tt without mismatch, the new deck took 54.8 and 54.9 CPU-s for 5 transients and the old deck (2.2 pF loads, no step ceiling) 61.9 and 63.3 CPU-s for 8.
+
+Most samples lose two transients near the threshold. The decision time follows the logarithm of the input imbalance only within about 100 uV of the threshold. Farther out it flattens, by about half at tt and less at ff_hot, so the first interpolation from far ends lands 20 to 100 uV off. Within 20 uV, decisions above the threshold took up to 0.2 ns longer than those at the same distance below it in some samples, so an interpolation between the two sides misjudges a near end by up to twice its distance, and a trial set at the resolution from that end falls on its side again. Two changes did not help. A tau that is a fixed share of the first decision time (0.019, 0.022 and 0.024 were tried) fits one range of distance only. The latch's share taken from the first run's probe pair, D5 2 mV above D6, came out with the wrong sign at ff_hot and in one tt sample, because the probe decision lies where the law has flattened, so it was taken out. What is left to try is a per-slot fit of the law's slope and of its offset between the sides from the slot's own near decisions, and a second LP candidate in D5, which needs D6's threshold to stay within the resolution whichever way D5 decides.
 
 Solver settings of the whole-converter decks
 --------------------------------------------
@@ -725,18 +732,6 @@ adc_dc now runs at reltol=1e-3 at ss_cold and ff_hot and keeps the reference at 
 
 The time of adc_dc fell as follows, in CPU-s (the agreement bench before the change is estimated as one more reference transient at tt plus the model's block runs, and was not run):
 
-Front end without an operating point at ss_cold
------------------------------------------------
-
-In a model run of 60 mismatch samples at each of ff_hot and ss_cold (signoff sim with seed 7), the front-end transient of ss_cold samples 70013, 70029, 70047 and 70060 stopped before its first time point: gmin stepping and source stepping failed, every node read nan, and the transient's own operating point ended with a time step too small. Sample 70013 was reproduced on its own, with signoff's ss_cold header and the option seed=70013, and its operating point alone was then solved with one control changed at a time. Each of these converged: 27 C in place of 0 C, the preamplifier's en low, the bias off, LN mode, and the reset closed. A nodeset of 0.2 V on the node between the two halves of the pair's drain short converged as well, and one on the LN capacitors' switched plates did not. The deck held the comparator in LP mode with its reset open from time zero, where that node sits between two NMOS switches that are off and has no DC path. At 0 C the leakage that places it is too small for the solver in some mismatch draws. The stimulus now holds the reset closed at time zero and opens it at 1 ns, as c1 does in a conversion, so the operating point is taken with the drain short closed. The front ends of all four samples then ran. At tt without mismatch every parameter of the front end moved by at most 1 uV, and the droop rates by at most 0.0011 mV/us. At tt with the option seed=10003 the front end's parameters moved by at most 0.25 uV, and the model read sndr_db 61.151 against 61.148 and dnl_lsb 0.2054 against 0.2085, the latter mostly from the new noise figures of cmp_noise.
-
-The population target then ran the model on the first 15 samples of seed 7 at ss_cold (make population with POPULATION_CORNERS=ss_cold and POPULATION_SAMPLES=15, doc/population.csv), and all 15 gave values, sample 70013 among them (sndr_db 60.836, dnl_lsb 0.305, step_error_lsb 0.090). Samples 70029, 70047 and 70060 were run on their own with signoff's ss_cold header and their option seeds. 70047 and 70060 gave values (sndr_db 60.845 and 60.783, dnl_lsb 0.164 and 0.314). The run of 70029 passed its front end and cmp_noise and then stopped in cmp_offset, whose ninth transient ended with a time step too small at node avdd 492 ns in, the stop that the seed 7 run had found at ff_hot. That deck's search is being reworked on its own and was not changed here, so 70029 stays a failing sample of seed 7.
-
-Latch noise referred through the DC gain
-----------------------------------------
-
-cmp_noise referred the latch's noise to the input through the preamplifier's DC gain, while the offset search's probe read a lower LP gain just before the strobe (F29). cmp_noise now reads the gain at the strobe in each mode from one transient through real high phases, with the extracted core, and refers the latch's noise through it. The transient runs a reset and two decisions at +5 mV and -5 mV in each mode, the first released by the logic's reset and the second by the decision before it, as in a conversion. The gain is the difference of the two outputs 0.5 ns before the falling clock edge over that of the inputs. Without mismatch it reads:
-
 .. list-table::
    :header-rows: 1
 
@@ -757,6 +752,22 @@ The runs after the change are `signoff sim signoff/sar.toml adc_dc` at each corn
 
 The agreement bench had converted sixteen code centres 63 LSB apart, and adc_dc converts eight levels a quarter LSB either side of their code centres, out to 455.75 LSB from mid-scale. On these levels at tt the model read agreement_mean_lsb 0.6875 and agreement_max_lsb 2, where the agreement bench had read 0.63 and 1 in the CI run of commit 577d138. The model's codes are one below the transistors' in five of the six lowest conversions and one or two above in five of the six highest, so the model's gain of about 0.2% above the transistors' (see DNL at the MSB transition at ff_hot) now meets the 2 LSB row exactly, at 801 mV (977 on transistors, 979 in the model).
 
+Front end without an operating point at ss_cold
+-----------------------------------------------
+
+In a model run of 60 mismatch samples at each of ff_hot and ss_cold (signoff sim with seed 7), the front-end transient of ss_cold samples 70013, 70029, 70047 and 70060 stopped before its first time point: gmin stepping and source stepping failed, every node read nan, and the transient's own operating point ended with a time step too small. Sample 70013 was reproduced on its own, with signoff's ss_cold header and the option seed=70013, and its operating point alone was then solved with one control changed at a time. Each of these converged: 27 C in place of 0 C, the preamplifier's en low, the bias off, LN mode, and the reset closed. A nodeset of 0.2 V on the node between the two halves of the pair's drain short converged as well, and one on the LN capacitors' switched plates did not. The deck held the comparator in LP mode with its reset open from time zero, where that node sits between two NMOS switches that are off and has no DC path. At 0 C the leakage that places it is too small for the solver in some mismatch draws. The stimulus now holds the reset closed at time zero and opens it at 1 ns, as c1 does in a conversion, so the operating point is taken with the drain short closed. The front ends of all four samples then ran. At tt without mismatch every parameter of the front end moved by at most 1 uV, and the droop rates by at most 0.0011 mV/us. At tt with the option seed=10003 the front end's parameters moved by at most 0.25 uV, and the model read sndr_db 61.151 against 61.148 and dnl_lsb 0.2054 against 0.2085, the latter mostly from the new noise figures of cmp_noise.
+
+The population target then ran the model on the first 15 samples of seed 7 at ss_cold (make population with POPULATION_CORNERS=ss_cold and POPULATION_SAMPLES=15, doc/population.csv), and all 15 gave values, sample 70013 among them (sndr_db 60.836, dnl_lsb 0.305, step_error_lsb 0.090). Samples 70029, 70047 and 70060 were run on their own with signoff's ss_cold header and their option seeds. 70047 and 70060 gave values (sndr_db 60.845 and 60.783, dnl_lsb 0.164 and 0.314). The run of 70029 passed its front end and cmp_noise and then stopped in cmp_offset, whose ninth transient ended with a time step too small at node avdd 492 ns in, the stop that the seed 7 run had found at ff_hot. That deck's search is being reworked on its own and was not changed here, so 70029 stays a failing sample of seed 7.
+
+Latch noise referred through the DC gain
+----------------------------------------
+
+cmp_noise referred the latch's noise to the input through the preamplifier's DC gain, while the offset search's probe read a lower LP gain just before the strobe (F29). cmp_noise now reads the gain at the strobe in each mode from one transient through real high phases, with the extracted core, and refers the latch's noise through it. The transient runs a reset and two decisions at +5 mV and -5 mV in each mode, the first released by the logic's reset and the second by the decision before it, as in a conversion. The gain is the difference of the two outputs 0.5 ns before the falling clock edge over that of the inputs. Without mismatch it reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
      - LP gain, DC
      - LP gain at the strobe
      - LN gain, DC
@@ -814,13 +825,3 @@ The plan gives a model run at most 40% of its CPU in the release 577d138 on the 
      - 114.3
 
 The front end is about a sixth shorter with KLU, and its parameters moved by at most 1 uV. Shortening the release after each step set from half a clock to 25 ns saved 13 of its 3403 time points, because the points crowd at the edges and not in the flat part, and it moved bit 8's step by up to 15 uV at tt, so the release stays at half a clock. Without its transient through the high phases, cmp_noise takes 7 to 9 CPU-s at every corner, of which its two 40 ns latch transients took over half, and each operating point, AC sweep and noise analysis 0.3 to 0.6 CPU-s. The one transient that replaces them and reads the gains at the strobe adds about 8 CPU-s. ngspice's default charge tolerance would take about 40% off it, but it stopped ss_cold sample 70015 during a regeneration, so the deck keeps 1e-15. The time-constant sweep that the model does not read costs 0.3 to 0.5 CPU-s a mode, so the model runs cmp_noise as it is rather than a deck of its own. The run therefore stays at its CPU in 577d138. With the offset search at half its time it would take about 82 CPU-s, 72% of the release, and the 40% share needs a front end of well under half its present 3400 time points.
-
-Both searches now run every transient with a 0.25 ns step ceiling, so that no step spans much more than a regeneration time constant. Sample 70020's search on the old deck with the ceiling ran to its end, and the new search on the array's plate loads ran through samples 70020, 70021 and 70038 at ff_hot without a stop (9, 11 and 9 transients, 97 to 118 CPU-s each). The ceiling costs about 17% of a transient (8.5 to 9.9 s on one ff_hot transient). The bisection had also gone on after the stop in sample 70021 with the decisions of the stopped transient and closed its search, so the search now checks that each transient reached its end and prints no figure when one did not.
-
-Offset search over five transients a sample
--------------------------------------------
-
-The plan allows the offset search at most 5 transients a sample on average. The search that places its trials from the latch's decision time took 6.57 on the 30 mismatch samples at tt (5 to 9) and 5, 6 and 5 at tt, ss_cold and ff_hot without mismatch, against 10.0 (7 to 14) and 8, 9 and 8 for the bisection, with every threshold of the two within 15.5 uV of each other (doc/offset_search.csv, extracted core, 4.4 pF plate loads). At ff_hot the samples with about 2 mV of latch offset took 9 to 11 transients. One transient costs more than before: side by side at tt without mismatch, the new deck took 54.8 and 54.9 CPU-s for 5 transients and the old deck (2.2 pF loads, no step ceiling) 61.9 and 63.3 CPU-s for 8.
-
-Most samples lose two transients near the threshold. The decision time follows the logarithm of the input imbalance only within about 100 uV of the threshold. Farther out it flattens, by about half at tt and less at ff_hot, so the first interpolation from far ends lands 20 to 100 uV off. Within 20 uV, decisions above the threshold took up to 0.2 ns longer than those at the same distance below it in some samples, so an interpolation between the two sides misjudges a near end by up to twice its distance, and a trial set at the resolution from that end falls on its side again. Two changes did not help. A tau that is a fixed share of the first decision time (0.019, 0.022 and 0.024 were tried) fits one range of distance only. The latch's share taken from the first run's probe pair, D5 2 mV above D6, came out with the wrong sign at ff_hot and in one tt sample, because the probe decision lies where the law has flattened, so it was taken out. What is left to try is a per-slot fit of the law's slope and of its offset between the sides from the slot's own near decisions, and a second LP candidate in D5, which needs D6's threshold to stay within the resolution whichever way D5 decides.
-
