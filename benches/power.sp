@@ -2,6 +2,10 @@
 
 .include common/converter.inc
 
+* Relax the solver over [spice]. At the three corners every code and every plate difference
+* before a strobe stayed within 0.05 LSB of reltol=1e-4 (make solver_ab).
+.option reltol=1e-3
+
 * a different level in each conversion
 .param lsb = {1.8/1024}
 Vinp vinp_src 0 pwl(0 {0.45-0.3} {18*tclk} {0.45-0.3} {18*tclk+1n} {0.45+0.1}

@@ -730,6 +730,44 @@ Every run simulated the extracted comparator and bias with the sampler and array
 
 adc_dc now runs at reltol=1e-3 at ss_cold and ff_hot and keeps the reference at tt, which holds the agreement. wake carries reltol=1e-3 in its deck at every corner. power keeps the reference because of its stop at ff_hot, and sleep keeps it because its figure moved by 15% at ss_cold and a run saves only about 13 CPU-s.
 
+The A/B was repeated with make solver_ab after the input pair's well moved to avdd and the LN units' dump was gated with en, on the extracted core of that design, three runs at a time beside other work:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Corner
+     - Largest code difference (LSB)
+     - Largest change of the plate difference (LSB)
+     - Stops
+   * - adc_dc
+     - tt
+     - none
+     - none
+     - 1 (time step too small at 12.69 us)
+   * - adc_dc
+     - ss_cold
+     - 1
+     - 0.0026
+     - 0
+   * - adc_dc
+     - ff_hot
+     - 0
+     - 0.0028
+     - 0
+   * - wake
+     - tt, ss_cold, ff_hot
+     - 0, 0, 0
+     - 0.0013, 0.0003, 0.0020
+     - 0
+   * - power
+     - tt, ss_cold, ff_hot
+     - 0, 0, 0
+     - 0.0024, 0.0008, 0.0017
+     - 0
+
+adc_dc's reference runs took 739, 742 and 750 CPU-s and its runs at reltol=1e-3 367 and 408 CPU-s at ss_cold and ff_hot. The code that moved at ss_cold belongs to a level whose plate difference lay within 0.003 LSB of a decision threshold, so the code itself fails the 0.05 LSB bound although the plates moved by less. adc_dc therefore keeps the reference setting at every corner. wake keeps reltol=1e-3, and power now carries it as well, since its stop at ff_hot did not recur on this design. sleep keeps the reference.
+
 The time of adc_dc fell as follows, in CPU-s (the agreement bench before the change is estimated as one more reference transient at tt plus the model's block runs, and was not run):
 
 .. list-table::

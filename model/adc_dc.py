@@ -22,9 +22,9 @@ AGREEMENT_CORNER = "tt"
 NGSPICE_FAILURES = re.compile(r"(?im)^(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*fatal.*)$")
 
 # Solver options over [spice] by corner, each passed by the A/B against the reference setting
-# (Design failures, Solver settings of the whole-converter decks). The agreement corner keeps
-# the reference setting, so that solver error is not counted against the model.
-CORNER_OPTIONS = {"ss_cold": "reltol=1e-3", "ff_hot": "reltol=1e-3"}
+# (Design failures, Solver settings of the whole-converter decks). None stands since the pair's
+# well moved to avdd: reltol=1e-3 then stopped at tt and moved one code at ss_cold.
+CORNER_OPTIONS = {}
 
 
 def code_difference(transistor_codes, model_codes):

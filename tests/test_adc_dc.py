@@ -54,7 +54,7 @@ def test_deck_is_read_whole(tmp_path):
     ("tt", "reference", None),
     ("tt", "reltol=1e-3", ".option reltol=1e-3"),
     ("nokit_corner", None, None),
-    ("ss_cold", None, ".option reltol=1e-3"),
+    ("ss_cold", None, None),
     ("ss_cold", "reference", None),
 ])
 def test_solver_options(corner, chosen, expected):
