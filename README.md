@@ -92,11 +92,14 @@ You need the tools of the chip machine: ngspice 45 with the IHP SG13G2 models un
 
 | Command | What it does |
 |---|---|
-| `make demo` | converts eight DC levels with the whole converter on transistors at the typical corner and prints each code against its ideal value |
+| `make demo` | builds the logic image and the drawn blocks, converts eight DC levels, each a quarter LSB either side, with the whole converter on transistors at the typical corner, converts the same sixteen levels through the converter model, and prints each code against its ideal value (one core, about 15 minutes) |
 | `make layout` | draws the comparator core and the bias with the kit's PCells into build/layout/ |
 | `make test` | builds the logic image and the layout, runs the pytest tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
-| `make crossings` | runs each block's shortest bench at the four crossings of the ranges and writes doc/crossings_table.rst (outside CI, about 30 CPU-minutes) |
+| `make crossings` | runs each block's shortest bench at the four crossings of the ranges, and adc_dc at ss_hot, and writes doc/crossings_table.rst (outside CI, about 45 CPU-minutes) |
 | `make duty` | simulates the power, sleep and duty benches at tt and writes doc/duty.csv, power against duty cycle (outside CI, about 70 CPU-minutes) |
+| `make cpu` | runs each bench once at tt for this tree and for a base commit (BASE, default 577d138) unpacked beside it, alternating the two, CPU_JOBS at once (default 4), and writes doc/cpu.csv with CI's CPU estimate for each tree and their ratio (outside CI, about 130 CPU-minutes) |
+| `make offset-bisect` | runs the offset search and the former bisection on the 30 mismatch samples at tt and at the three corners, and writes doc/offset_search.csv with the difference of each threshold (outside CI) |
+| `make solver_ab` | runs the whole-converter decks at the reference solver setting and at reltol=1e-3 at the three corners and compares every code and the plate difference before each strobe (outside CI, about 100 CPU-minutes) |
 | `make population` | runs the model on 60 mismatch samples at each of ff_hot and ss_cold at seed 7, another seed than CI's, and writes doc/population.csv with each run's figures and the reason of every run that gave no value (outside CI, about 4 CPU-hours) |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
