@@ -275,3 +275,48 @@ The second landing was read as netlists, layout picture, pending list and crossi
      - minor
      - The record is 16 phases, the shortest that keeps harmonics 2 to 7 on their own bins.
      - sampler_thd still takes 71 to 89 CPU-s on a loaded machine, listed in signoff/pending.
+
+Review of the comparator's reset and the CI budget
+--------------------------------------------------
+
+The release with the model was measured outside the project (code edges around 768 in quarter-LSB steps, DC levels near both ends of the range, adc_dc at two crossings), and the changed plan, with the comparator's reset as built and a CPU budget, was read against the specification. A population run of the model at another seed than CI's added F32.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F27
+     - A ceiling of 300 CPU-minutes cannot fit CI's 120 minutes on 2 cores, and the per-bench ceilings contradicted the listed means: five search transients of 22 to 37 CPU-s exceed a 1-minute offset sample, and a model run took 4 to 6 minutes against 2.
+     - serious
+     - The whole of CI at most 40% of the CPU of release 577d138 on the same host, with a budget by share. adc_dc holds the agreement, the offset search takes 6.57 (5 to 9) transients a sample, the model has decks of its own, and dac_mismatch reads the model's 30 samples.
+     - make cpu (doc/cpu.csv, ratio @RATIO@). .ci/run prints its wall and CPU time (1868 s of wall time and 11200 CPU-s on 8 cores in the CI run of commit 4bc655a).
+   * - F28
+     - With the preamplifier's output after a full-scale decision at 0.7 of its value after a small one, the next LP threshold moves by S = (1/r - 1) times the latch offset, about 0.47 mV sigma, which neither comparator_memory nor mode_shift sees.
+     - serious
+     - cmp_offset prints S, the mean of the two thresholds after a full-scale decision less the LP offset.
+     - Project rows on S: 3 sigma within 0.45 mV over 30 samples at tt (-0.10 to +0.10 mV in the CI run of commit 4bc655a), and within 0.45 mV at every corner without mismatch (-0.034 mV at ss_cold).
+   * - F29
+     - The offset search's probe read an LP gain of 3.8 to 5.3 at the strobe against 5.18 at DC, while the noise estimate referred the latch's noise through the DC gain.
+     - serious
+     - cmp_noise reads the gain at the strobe in each mode from one transient through real high phases and refers the latch's noise through it. The shortfall is settling: the reset opens 12.4 to 12.9 ns into the high phase, so the LP stage reaches 88% of its DC gain by the strobe where one pole would reach 97%, and the output common mode is still recovering.
+     - Row noise_low_noise_mode (172.7 uV rms at ff_hot). cmp_noise prints the DC gain and the gain at the strobe.
+   * - F30
+     - The LN units' dump ran whenever the mode was LP, also with en low, so the comparator drew 6.28 uA at tt and 10.06 uA at ff_hot in c13 and c0.
+     - minor
+     - The dump is switched off with en.
+     - Project row comparator_idle_current, at most 1 uA at every corner (0.19 uA at ff_hot). Row tail_settling_d1 (0.31% at ff_hot).
+   * - F31
+     - A relative tolerance of 1e-3 moved 3 of 16 adc_dc codes by one at tt, which a whole-converter deck at a looser setting would count against the model.
+     - serious
+     - adc_dc at tt keeps the reference setting. Elsewhere a looser setting stands only where every code and the plate difference before each decision stay within 0.05 LSB of the reference at all three corners.
+     - A/B table in doc/failures.rst (Solver settings of the whole-converter decks).
+   * - F32
+     - 7 of 120 model runs at another seed gave no value: three offset searches stopped with a time step too small at ff_hot, and four front ends found no operating point at ss_cold.
+     - serious
+     - The front end takes its operating point with the comparator's reset closed, as c1 does, so the node between the halves of the drain short has a DC path. The offset search runs every transient with a 0.25 ns step ceiling and prints no figure when a transient stops early.
+     - make population (15 samples of seed 7 at ss_cold all gave values, and the ff_hot samples 70020, 70021 and 70038 ran through the new search. The whole population of 120 runs was not run, and sample 70029 of ss_cold was last run on the old search, where it stopped).

@@ -111,8 +111,39 @@ def run_bench(bench, root, out):
         process = subprocess.Popen(command, cwd=root, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     bench.cpu_s = usage.ru_utime + usage.ru_stime
-    bench.status = "ok" if os.waitstatus_to_exitcode(status) == 0 else "failed"
-    print(f"{bench.tree:>4} {bench.name:<14} {bench.cpu_s:8.1f} CPU-s  {bench.status}", flush=True)
+    bench.status = run_status(os.waitstatus_to_exitcode(status), bench.log.read_text(errors="replace"))
+    print(f"{bench.tree:>4} {bench.config:<24} {bench.name:<14} {bench.cpu_s:8.1f} CPU-s  {bench.status}", flush=True)
+
+
+def run_status(code, log):
+    """ok when every row was measured, though some may be missed; failed when a run gave no value."""
+    rows = [line for line in log.splitlines() if line.startswith("row ")]
+    if not rows or any(", not measured" in line for line in rows):
+        return "failed"
+    if code != 0 and not any(", missed" in line for line in rows):
+        return "failed"
+    return "ok"
+
+
+def replayed(benches, progress, runs):
+    """CPU and status of each bench from the progress lines of an earlier run and its logs in runs.
+
+    Lines that name no configuration are taken in their order for a bench that two configurations
+    hold, which then runs the same deck in both."""
+    found = {}
+    for line in Path(progress).read_text().splitlines():
+        parts = line.split()
+        if len(parts) == 6 and parts[4] == "CPU-s":
+            found.setdefault((parts[0], parts[1], parts[2]), []).append(float(parts[3]))
+        elif len(parts) == 5 and parts[3] == "CPU-s":
+            found.setdefault((parts[0], None, parts[1]), []).append(float(parts[2]))
+    for bench in benches:
+        times = found.get((bench.tree, bench.config, bench.name)) or found.get((bench.tree, None, bench.name))
+        if not times:
+            raise CpuError(f"{progress} has no time of {bench.tree} {bench.config} {bench.name}")
+        bench.cpu_s = times.pop(0)
+        log = Path(runs) / bench.tree / Path(bench.config).stem / f"{bench.name}.log"
+        bench.status = run_status(0, log.read_text(errors="replace")) if log.is_file() else "failed"
 
 
 def alternate(head, base):
@@ -189,6 +220,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/cpu/runs")
     parser.add_argument("--only", nargs="*", help="benches to run, all when absent")
     parser.add_argument("--output", default="doc/cpu.csv")
+    parser.add_argument("--replay", help="progress log of an earlier run, whose times and logs are tabled again")
     args = parser.parse_args(argv)
 
     roots = {"head": ROOT, "base": Path(args.base).resolve()}
@@ -199,9 +231,12 @@ def main(argv=None):
             base = [bench for bench in base if bench.name in args.only]
         order = alternate(head, base)
 
-        # Run the benches
-        print(f"running {len(order)} benches at tt, {args.jobs} at once", flush=True)
-        run_all(order, roots, (ROOT / args.out).resolve(), args.jobs)
+        # Run the benches, or take their times from an earlier run
+        if args.replay:
+            replayed(order, args.replay, (ROOT / args.out).resolve())
+        else:
+            print(f"running {len(order)} benches at tt, {args.jobs} at once", flush=True)
+            run_all(order, roots, (ROOT / args.out).resolve(), args.jobs)
 
         # Write the table, with the estimates only when every run gave its time
         commits = {"head": args.head_commit, "base": args.base_commit}

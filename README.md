@@ -27,64 +27,73 @@ A conversion takes clocks c0 to c13. The input is tracked in c0 and c1 and sampl
 
 In power-down the sampler holds, so its bootstrap capacitors charge from power-up and stay charged through a sleep of any length. After pd falls, the first conversion starts one to two clocks later, and because its c0 still holds, it tracks in c1 alone (71 ns, over 20 time constants of the source, switch and array).
 
-The top plates carry about 2% of parasitic capacitance outside the array (comparator input, sampler and wiring), which the sampled input sees and the DAC steps do not. The converter's gain is therefore about 2% high, and the model's transitions put the full-scale range at 1.743 Vpp (ff_hot) to 1.761 Vpp (ss_cold). A -0.5 dBFS sine (0.850 V peak) stays inside it.
+The top plates carry about 2% of parasitic capacitance outside the array (comparator input, sampler and wiring), which the sampled input sees and the DAC steps do not. The converter's gain is therefore about 2% high, and the model's transitions put the full-scale range at 1.746 Vpp (ff_hot) to 1.761 Vpp (ss_cold). A -0.5 dBFS sine (0.850 V peak) stays inside it.
 
 ## Results
 
-Every figure below is from the `signoff run signoff/sar.toml` of the CI run of commit 577d138 (.ci/run on a clean clone with an empty HOME, 6054 s on 8 cores, exit 0; every figure of its spec check is the same as in the run of commit 5cca6db, and the commits after it change only documents and signoff/pending), and is the worst over the corners that its row names: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs). The comparator core and the bias are simulated from their extracted layouts in every bench that holds them. The sampler, the array and the converter's top (with its estimated wires between blocks) are schematic, so a whole-converter figure is marked "extracted core". Offset and mode shift are mean and 3 sigma over 30 mismatch samples at tt, and the model rows cover 10 mismatch samples at each corner. Open rows are listed with their reasons in signoff/pending.
+Every figure below is from the `signoff run signoff/sar.toml` of the CI run of commit 4bc655a (.ci/run on a clean clone with an empty HOME, 1868 s of wall time and 11200 CPU-s on 8 cores with make cpu's three runs beside it, exit 0), and is the worst over the corners that its row names: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs). The commits after it change only documents and signoff/pending. The comparator core and the bias are simulated from their extracted layouts in every bench that holds them. The sampler, the array and the converter's top (with its estimated wires between blocks) are schematic, so a whole-converter figure is marked "extracted core". Offset, mode shift and the full-scale shift are mean and 3 sigma over 30 mismatch samples at tt, and the model rows cover 10 mismatch samples at each corner. Open rows are listed with their reasons in signoff/pending.
 
 | Row | Limit | Figure | Where | Level | Status |
 |---|---|---|---|---|---|
-| conversion_typical, code error of eight DC levels | at most 1 LSB | 0.20 LSB | tt | extracted core | met |
-| conversion, the same at every corner | at most 1 LSB | 0.21 LSB | ff_hot | extracted core | met |
+| conversion_typical, code error of eight DC levels | at most 1 LSB | 0.30 LSB | tt | extracted core | met |
+| conversion, the same at every corner | at most 1 LSB | 0.30 LSB | tt | extracted core | met |
 | wake_up, release to first settled code | at most 1.2 us | 1.068 us | every corner | extracted core | met |
-| active_power at 1 MS/s | at most 180 uW | 26.0 uW | tt | extracted core | met |
+| active_power at 1 MS/s | at most 180 uW | 25.4 uW | tt | extracted core | met |
 | powerdown_current | at most 2 uA | 0.29 uA | ff_hot | extracted core | met |
-| powerdown_current_stretch | at most 0.2 uA | 0.0082 uA | tt | extracted core | met (stretch) |
-| bias_startup | at most 120 ns | 92.3 ns | ss_cold | extracted bias | met |
-| noise_low_noise_mode, estimate from .noise | at most 200 uV rms | 176.7 uV rms | ff_hot | extracted core, latch noise from the latch schematic | met |
-| offset, 3 sigma | within 15 mV | -3.63 to +3.89 mV | tt, 30 samples | extracted | met |
-| mode_shift, 3 sigma | within 0.9 mV | -0.70 to +0.75 mV | tt, 30 samples | extracted | met |
-| sndr, -0.5 dBFS at 490 kHz | at least 57 dB | 60.36 dB | ff_hot sample 10 | model | met |
-| sndr_stretch | at least 59 dB | 60.36 dB | ff_hot sample 10 | model | met (stretch) |
-| dnl | within 0.9 LSB | 0.465 LSB | ff_hot sample 10 | model | met |
-| model_agreement_mean, sixteen DC levels | at most 1 LSB | 0.63 LSB | tt | model against extracted core | met |
-| model_agreement_max | at most 2 LSB | 1 LSB | tt | model against extracted core | met |
+| powerdown_current_stretch | at most 0.2 uA | 0.0076 uA | tt | extracted core | met (stretch) |
+| bias_startup | at most 120 ns | 91.5 ns | ss_cold | extracted bias | met |
+| noise_low_noise_mode, estimate from .noise | at most 200 uV rms | 172.7 uV rms | ff_hot | extracted core, latch noise from the latch schematic | met |
+| offset, 3 sigma | within 15 mV | -3.74 to +3.93 mV | tt, 30 samples | extracted | met |
+| mode_shift, 3 sigma | within 0.9 mV | -0.73 to +0.57 mV | tt, 30 samples | extracted | met |
+| sndr, -0.5 dBFS at 490 kHz | at least 57 dB | 60.51 dB | ff_hot sample 6 | model | met |
+| sndr_stretch | at least 59 dB | 60.51 dB | ff_hot sample 6 | model | met (stretch) |
+| dnl | within 0.9 LSB | 0.471 LSB | ff_hot sample 6 | model | met |
+| model_agreement_mean, adc_dc's sixteen conversions | at most 1 LSB | 0.75 LSB | tt | model against extracted core | met |
+| model_agreement_max | at most 2 LSB | 2 LSB | tt | model against extracted core | met, at the limit |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | Icarus | RTL | met |
 | flow_violations, setup and hold slack | 0, at least 0 ns | 0, 3.59 ns, 0.14 ns | slow and fast, 5% derate | routed netlist | met |
+
+The model reads about 0.2% more gain than the transistors, so its codes sit one or two above theirs at the highest levels and one below at the lowest (2 LSB at +800 mV). It has no term for the input pair's charge at the sampled level.
 
 The project's own rows carry power, power-down current, offset and mode shift to every corner (without mismatch), and hold the blocks:
 
 | Row | Limit | Figure | Where | Level | Status |
 |---|---|---|---|---|---|
-| gain_error, least-squares gain of adc_dc | at most 3% | 2.37% | ff_hot | extracted core | met |
-| active_power_corners | at most 180 uW | 45.7 uW | ff_hot | extracted core | met |
+| gain_error, least-squares gain of adc_dc | at most 3% | 2.30% | ff_hot | extracted core | met |
+| active_power_corners | at most 180 uW | 44.8 uW | ff_hot | extracted core | met |
 | powerdown_current_corners | at most 2 uA | 0.29 uA | ff_hot | extracted core | met |
-| offset_corners, mode_shift_corners, no mismatch | within 15 mV, within 0.9 mV | -0.31 mV, -0.046 mV | ss_cold, tt | extracted | met |
-| dnl_typical, no mismatch | at most 0.9 LSB | 0.070 LSB | tt | model | met |
-| preamp_gain | at least 5 | 5.18 | ss_cold | extracted core | met |
-| gain_match, LN against LP | at most 5% | 3.28% | ss_cold | extracted core | met |
-| cm_match, LN against LP | at most 20 mV | 2.8 mV | ff_hot | extracted core | met |
-| preamp_settling, LP time constant | at most 5 ns | 6.34 ns | ss_cold | extracted core | open, out of reach (five attempts in doc/failures.rst, three records in doc/attempts/preamp_settling) |
-| comparator_memory, LP threshold after -450 mV less that after +450 mV, halved | within 0.18 mV | -0.0022 mV | ss_cold | extracted | met |
-| comparator_delay at 1 mV, both orders | at most 25 ns | 22.8 ns | ss_cold | extracted | met |
-| tail_settling_d1, tail_settling_d7 | at most 5% | 0.46%, 0.022% | tt, ss_cold | extracted bias | met |
+| comparator_idle_current, c13 and c0 | at most 1 uA | 0.19 uA | ff_hot | extracted core | met |
+| offset_corners, mode_shift_corners, no mismatch | within 15 mV, within 0.9 mV | -0.27 mV, -0.092 mV | ss_cold | extracted | met |
+| dnl_typical, no mismatch | at most 0.9 LSB | 0.098 LSB | tt | model | met |
+| preamp_gain | at least 5 | 5.23 | ss_cold | extracted core | met |
+| gain_match, LN against LP | at most 5% | 3.67% | ff_hot | extracted core | met |
+| cm_match, LN against LP | at most 20 mV | 2.6 mV | ff_hot | extracted core | met |
+| preamp_settling, LP time constant | at most 5 ns | 6.35 ns | ss_cold | extracted core | open, out of reach (five attempts in doc/failures.rst, three records in doc/attempts/preamp_settling) |
+| comparator_memory, LP threshold after -450 mV less that after +450 mV, halved | within 0.18 mV | 0.065 mV | ss_cold | extracted | met |
+| full_scale_shift, mean LP threshold after a full-scale decision less the LP offset, 3 sigma | within 0.45 mV | -0.10 to +0.10 mV | tt, 30 samples | extracted | met |
+| full_scale_shift_corners, no mismatch | within 0.45 mV | -0.034 mV | ss_cold | extracted | met |
+| comparator_delay at 1 mV, both orders | at most 25 ns | 22.9 ns | ss_cold | extracted | met |
+| tail_settling_d1, tail_settling_d7 | at most 5% | 0.31%, 0.021% | ff_hot, ss_cold | extracted bias | met |
 | sampler_on_resistance | at most 200 ohm | 176 ohm | ss_cold | schematic | met |
 | sampler_flatness | at most 60 ohm | 41 ohm | ss_cold | schematic | met |
 | sampler_distortion, -0.5 dBFS at 461.5 kHz | at most -66 dB | -79.2 dB | ff_hot | schematic | met |
 | hold_droop in a conversion | at most 0.25 LSB | 0.188 LSB | ff_hot | schematic | met |
 | sampler_settling | at most 50 ns | 38.7 ns | ss_cold | schematic | met |
-| dac_ratio, dac_settling | 1%, 15 ns | 0.50%, 10.4 ns | ss_cold | extracted core as load | met |
-| dac_common_mode | at most 1 mV | 1.36 mV | tt | extracted core as load | open |
-| dac_mismatch, 10 samples | at most 0.5 LSB | 0.26 LSB | tt sample 8 | extracted core as load | met |
+| dac_ratio, dac_settling | 1%, 15 ns | 0.51%, 10.0 ns | ss_cold | extracted core as load | met |
+| dac_common_mode | at most 1 mV | 0.70 mV | tt | extracted core as load | met |
+| dac_mismatch, the model's 30 samples | at most 0.5 LSB | 0.117 LSB | ff_hot sample 10 | model's front end, extracted core as load | met |
 
-The sampler holds its droop in a conversion; a plate held at a rail for 750 ns (static_droop_lsb, no row) drifts 1.5 LSB at ff_hot. In power against duty cycle (make duty, transistors at tt), bursts of four conversions draw 2.72 uW at 10% of the full rate, within 3.5% of the sum of the conversion energy, the power-down power and the wake energy (doc/datasheet.md).
+The comparator benches load each input with the array's plate capacitance at the corner (two cap_cmim squares with a side's area and edge). The sampler holds its droop in a conversion, and a plate held at a rail for 750 ns (static_droop_lsb, no row) drifts 1.5 LSB at ff_hot. In power against duty cycle (make duty, transistors at tt, commit c0f8653), bursts of four conversions draw 2.65 uW at 10% of the full rate, within 3.5% of the sum of the conversion energy, the power-down power and the wake energy (doc/datasheet.md).
 
-signoff/comparator.toml signs the drawn blocks alone: zero DRC errors, an LVS match of the comparator and the bias, their capacitance extraction, and comparator_delay on the extracted comparator and bias (22.8 ns at ss_cold). It ends in SIGNOFF PASS. The comparator core is 187.4 um by 126.4 um (doc/comparator_layout.png).
+signoff/comparator.toml signs the drawn blocks alone: zero DRC errors, an LVS match of the comparator and the bias, their capacitance extraction, and comparator_delay on the extracted comparator and bias (22.9 ns at ss_cold). It ends in SIGNOFF PASS. The comparator core is 192.6 um by 125.8 um (doc/comparator_layout.png).
 
-Four planted faults are caught: the control raising ln one clock late fails logic_bench, the bias start-up branch drawn without its bias_en switch fails powerdown_current at ff_hot, one device of the input pair's cross-quad wired to the other side fails the comparator's LVS, and one a-half of bit 7 drawn with 64 units instead of 128 fails dnl_typical in the model.
+Four planted faults are caught: the control raising ln one clock late fails logic_bench, the bias start-up branch drawn without its bias_en switch fails powerdown_current at ff_hot (6.13 uA), one device of the input pair's cross-quad wired to the other side fails the comparator's LVS, and one a-half of bit 7 drawn with 64 units instead of 128 fails dnl_typical in the model.
 
-The comparator's shortest benches were run again at the crossings of the ranges (doc/crossings.rst). Both orders of cmp_delay now decide at ff with 1.32 V, 85 C and wcs passives. At ss with 1.08 V and 85 C the decision takes 27.3 ns against the 25 ns row, and the LP time constant stays over its 5 ns row there and with wcs passives at ff_hot. These cases stand in signoff/pending.
+The blocks' shortest benches and adc_dc were run at the crossings of the ranges (doc/crossings.rst). At ss with 1.08 V and 85 C the 1 mV decision takes 27.5 ns against the 25 ns row, and the LP time constant stays over its 5 ns row there and with wcs passives at ff_hot. These cases stand in signoff/pending.
+
+### CPU time
+
+CI took 1868 s of wall time and 11200 CPU-s in the run above, with make cpu's three runs on the same 8 cores. make cpu ran every bench once at tt for this tree and for commit 577d138 side by side (doc/cpu.csv), and CI's CPU estimate of this tree is @RATIO@ of that of 577d138, against the plan's 0.40. The whole-converter benches, the offset search and the model were each made cheaper (doc/failures.rst, "CI over its CPU budget"), and ci_cpu stays in signoff/pending with the figures of each attempt.
 
 ## Using the repository
 
