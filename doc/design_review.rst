@@ -294,7 +294,7 @@ The release with the model was measured outside the project (code edges around 7
      - A ceiling of 300 CPU-minutes cannot fit CI's 120 minutes on 2 cores, and the per-bench ceilings contradicted the listed means: five search transients of 22 to 37 CPU-s exceed a 1-minute offset sample, and a model run took 4 to 6 minutes against 2.
      - serious
      - The whole of CI at most 40% of the CPU of release 577d138 on the same host, with a budget by share. adc_dc holds the agreement, the offset search takes 6.57 (5 to 9) transients a sample, the model has decks of its own, and dac_mismatch reads the model's 30 samples.
-     - make cpu (doc/cpu.csv, ratio @RATIO@). .ci/run prints its wall and CPU time (1868 s of wall time and 11200 CPU-s on 8 cores in the CI run of commit 4bc655a).
+     - make cpu (doc/cpu.csv, ratio 0.772). .ci/run prints its wall and CPU time (1868 s of wall time and 11200 CPU-s on 8 cores in the CI run of commit 4bc655a).
    * - F28
      - With the preamplifier's output after a full-scale decision at 0.7 of its value after a small one, the next LP threshold moves by S = (1/r - 1) times the latch offset, about 0.47 mV sigma, which neither comparator_memory nor mode_shift sees.
      - serious

@@ -863,3 +863,44 @@ The plan gives a model run at most 40% of its CPU in the release 577d138 on the 
      - 114.3
 
 The front end is about a sixth shorter with KLU, and its parameters moved by at most 1 uV. Shortening the release after each step set from half a clock to 25 ns saved 13 of its 3403 time points, because the points crowd at the edges and not in the flat part, and it moved bit 8's step by up to 15 uV at tt, so the release stays at half a clock. Without its transient through the high phases, cmp_noise takes 7 to 9 CPU-s at every corner, of which its two 40 ns latch transients took over half, and each operating point, AC sweep and noise analysis 0.3 to 0.6 CPU-s. The one transient that replaces them and reads the gains at the strobe adds about 8 CPU-s. ngspice's default charge tolerance would take about 40% off it, but it stopped ss_cold sample 70015 during a regeneration, so the deck keeps 1e-15. The time-constant sweep that the model does not read costs 0.3 to 0.5 CPU-s a mode, so the model runs cmp_noise as it is rather than a deck of its own. The run therefore stays at its CPU in 577d138. With the offset search at half its time it would take about 82 CPU-s, 72% of the release, and the 40% share needs a front end of well under half its present 3400 time points.
+
+CI at 40% of its CPU
+--------------------
+
+The plan holds the whole of CI at 40% of the CPU of release 577d138 on the same host. make cpu ran every bench once at tt for this tree (commit 4bc655a) and for 577d138 unpacked beside it, three runs at a time and alternating the two trees, and weighted each bench's CPU by its runs in CI (doc/cpu.csv). CI's estimate for this tree is 171 CPU-minutes against 222 for 577d138, a ratio of 0.772. Three attempts were made, each on the bench that took most:
+
+1. adc_dc holds the agreement, so the second whole-converter transient of sixteen conversions at tt is gone, and the whole-converter decks take reltol=1e-3 where the A/B allows it. wake (186.5 against 340.1 CPU-s at tt) and power (129.5 against 249.6) carry it. adc_dc carried it at ss_cold and ff_hot until the A/B on the changed core stopped at tt and moved a code at ss_cold, so it keeps the reference setting at every corner (1005 CPU-s at tt with the model's block runs, against 860.6 for adc_dc and 923.4 for the agreement bench of 577d138).
+2. The offset search places its trials from the latch's decision time and takes 6.57 transients a sample over the 30 samples at tt (5 to 9) against 10.0 for the bisection. Each transient now carries the array's plate loads and a 0.25 ns step ceiling, so a search at tt took 61.8 CPU-s against 84.5 (cmp_offset runs 33 times in CI, and once inside each of the model's 32 runs).
+3. The model's front end runs with KLU (32 against 39 CPU-s), dac_mismatch reads the model's own 30 samples instead of 10 extra cdac_steps runs, and cmp_noise took on one transient for the gain at the strobe (19.2 against 15.0 CPU-s). A model run took 106.3 CPU-s at tt against 123.5.
+
+The model (32 runs), cmp_offset (33 runs) and adc_dc now take about a third, a fifth and a third of the estimate. The plan's 40% needs each of them at about half of what it is now: a front end of under half its 3400 time points, an offset search of at most 5 transients, and a whole-converter transient at a looser setting that still holds every code. In the CI run of commit 4bc655a, .ci/run took 1868 s of wall time and 11200 CPU-s on 8 cores of this host, with make cpu's three runs beside it. On a host 2.7 times slower that is about 500 CPU-minutes, so a 2-core machine of that host would still not finish CI within 120 minutes. ci_cpu stays open in signoff/pending.
+
+By the plan's shares the estimate splits as follows, in CPU-minutes of this host. 577d138 took 505 CPU-minutes of CI on the slower host of the plan against an estimate of 222 here, so a share is about 2.3 times larger in that host's minutes (an estimate, since the estimate leaves out the build, pytest, DRC, LVS and the fault runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share
+     - Plan, slower host
+     - This tree, this host
+     - 577d138, this host
+   * - whole converter (adc_dc, wake, power, sleep)
+     - 70
+     - 69
+     - 91
+   * - cmp_offset
+     - 35
+     - 34
+     - 46
+   * - model
+     - 60
+     - 57
+     - 66
+   * - other block benches
+     - 15
+     - 10
+     - 17
+   * - logic and flow
+     - part of 20
+     - 1.6
+     - 1.5

@@ -93,7 +93,7 @@ The blocks' shortest benches and adc_dc were run at the crossings of the ranges 
 
 ### CPU time
 
-CI took 1868 s of wall time and 11200 CPU-s in the run above, with make cpu's three runs on the same 8 cores. make cpu ran every bench once at tt for this tree and for commit 577d138 side by side (doc/cpu.csv), and CI's CPU estimate of this tree is @RATIO@ of that of 577d138, against the plan's 0.40. The whole-converter benches, the offset search and the model were each made cheaper (doc/failures.rst, "CI over its CPU budget"), and ci_cpu stays in signoff/pending with the figures of each attempt.
+CI took 1868 s of wall time and 11200 CPU-s in the run above, with make cpu's three runs on the same 8 cores. make cpu ran every bench once at tt for this tree and for commit 577d138 side by side (doc/cpu.csv), and CI's CPU estimate of this tree is 0.772 of that of 577d138, against the plan's 0.40. The whole-converter benches, the offset search and the model were each made cheaper (doc/failures.rst, "CI over its CPU budget"), and ci_cpu stays in signoff/pending with the figures of each attempt.
 
 ## Using the repository
 
