@@ -31,7 +31,7 @@ The top plates carry about 2% of parasitic capacitance outside the array (compar
 
 ## Results
 
-Every figure below is from the `signoff run signoff/sar.toml` of the CI run of commit 4bc655a (.ci/run on a clean clone with an empty HOME, 1868 s of wall time and 11200 CPU-s on 8 cores with make cpu's three runs beside it, exit 0), and is the worst over the corners that its row names: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs). The commits after it change only documents and signoff/pending. The comparator core and the bias are simulated from their extracted layouts in every bench that holds them. The sampler, the array and the converter's top (with its estimated wires between blocks) are schematic, so a whole-converter figure is marked "extracted core". Offset, mode shift and the full-scale shift are mean and 3 sigma over 30 mismatch samples at tt, and the model rows cover 10 mismatch samples at each corner. Open rows are listed with their reasons in signoff/pending.
+Every figure below is from the `signoff run signoff/sar.toml` of the CI run of commit 4bc655a (.ci/run on a clean clone with an empty HOME, 1868 s of wall time and 11200 CPU-s on 8 cores with make cpu's three runs beside it, exit 0), and is the worst over the corners that its row names: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs). The CI run of commit cdaff24 (1638 s of wall time and 11910 CPU-s on 8 cores, alone on the machine, exit 0) gave the same figure for every row. The commits between the two change only make cpu's script, its tests and documents. The comparator core and the bias are simulated from their extracted layouts in every bench that holds them. The sampler, the array and the converter's top (with its estimated wires between blocks) are schematic, so a whole-converter figure is marked "extracted core". Offset, mode shift and the full-scale shift are mean and 3 sigma over 30 mismatch samples at tt, and the model rows cover 10 mismatch samples at each corner. Open rows are listed with their reasons in signoff/pending.
 
 | Row | Limit | Figure | Where | Level | Status |
 |---|---|---|---|---|---|
@@ -93,7 +93,7 @@ The blocks' shortest benches and adc_dc were run at the crossings of the ranges 
 
 ### CPU time
 
-CI took 1868 s of wall time and 11200 CPU-s in the run above, with make cpu's three runs on the same 8 cores. make cpu ran every bench once at tt for this tree and for commit 577d138 side by side (doc/cpu.csv), and CI's CPU estimate of this tree is 0.772 of that of 577d138, against the plan's 0.40. The whole-converter benches, the offset search and the model were each made cheaper (doc/failures.rst, "CI over its CPU budget"), and ci_cpu stays in signoff/pending with the figures of each attempt.
+CI took 1638 s of wall time and 11910 CPU-s on 8 cores in the run of commit cdaff24, alone on the machine, and 1868 s in the run of 4bc655a with make cpu's three runs beside it. make cpu ran every bench once at tt for this tree and for commit 577d138 side by side (doc/cpu.csv), and CI's CPU estimate of this tree is 0.772 of that of 577d138, against the plan's 0.40. The whole-converter benches, the offset search and the model were each made cheaper (doc/failures.rst, "CI over its CPU budget"), and ci_cpu stays in signoff/pending with the figures of each attempt.
 
 ## Using the repository
 
