@@ -319,4 +319,4 @@ The release with the model was measured outside the project (code edges around 7
      - 7 of 120 model runs at another seed gave no value: three offset searches stopped with a time step too small at ff_hot, and four front ends found no operating point at ss_cold.
      - serious
      - The front end takes its operating point with the comparator's reset closed, as c1 does, so the node between the halves of the drain short has a DC path. The offset search runs every transient with a 0.25 ns step ceiling and prints no figure when a transient stops early.
-     - make population (15 samples of seed 7 at ss_cold all gave values, and the ff_hot samples 70020, 70021 and 70038 ran through the new search. The whole population of 120 runs was not run, and sample 70029 of ss_cold was last run on the old search, where it stopped).
+     - make population (117 of 120 runs of seed 7 gave values, every formerly failing draw among them. Three new stops at ss_cold are listed in signoff/pending).

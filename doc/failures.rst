@@ -904,3 +904,9 @@ By the plan's shares the estimate splits as follows, in CPU-minutes of this host
      - part of 20
      - 1.6
      - 1.5
+
+Population run of the model
+---------------------------
+
+make population ran the model on 60 samples of seed 7 at each of ff_hot and ss_cold on the design of the CI run of commit cdaff24, eight runs at a time (doc/population.csv). 117 of the 120 runs gave values, with SNDR from 60.31 dB and DNL up to 0.495 LSB. Every draw that had failed before (ss_cold 70013, 70029, 70047 and 70060, ff_hot 70020, 70021 and 70038) gave values. Three new ones stopped at ss_cold. In samples 70038 and 70039 cmp_offset measured no decision time in one slot, which its bench allows (may_fail), but the model's block run takes every ngspice error line as a failure. In sample 70045 cmp_noise's transient through the high phases stopped with a time step too small on avdd 128 ns in, where that transient has no step ceiling. The fixes are to let the model's block run allow the measures that the bench lists in may_fail, and to give cmp_noise's transient the 0.25 ns ceiling of the offset decks. Neither is made yet, and both stand in signoff/pending.
+
